@@ -1,0 +1,79 @@
+"""Figures of the channel bench from its wrdata file."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+NOMINAL_CURRENT = 0.5e-3
+CHOPPER = 200e3
+
+# windows, seconds
+OPEN_LOOP = (40e-6, 60e-6)
+SETTLED = (250e-6, 300e-6)
+SPIN_PERIOD = (250e-6, 260e-6)
+ZERO = (290e-6, 300e-6)
+A_ONLY = (310e-6, 320e-6)
+BOTH = (330e-6, 340e-6)
+BOTH_NEGATIVE = (350e-6, 360e-6)
+
+
+def hall(data, plate, window):
+    """Hall voltage that the plate model produced: r_h times the measured bias current."""
+    time = data["time"]
+    return (measure.mean(time, data[f"hall_{plate}"], *window)
+            * measure.mean(time, data[f"ip{plate}"], *window) / NOMINAL_CURRENT)
+
+
+def figures(data):
+    time, vout = data["time"], data["vout"]
+    level = {name: measure.mean(time, vout, *window) for name, window in
+             [("zero", ZERO), ("a", A_ONLY), ("both", BOTH), ("negative", BOTH_NEGATIVE)]}
+    hall_a = {name: hall(data, "a", window) for name, window in
+              [("zero", ZERO), ("a", A_ONLY), ("both", BOTH), ("negative", BOTH_NEGATIVE)]}
+    hall_b = {name: hall(data, "b", window) for name, window in
+              [("zero", ZERO), ("a", A_ONLY), ("both", BOTH), ("negative", BOTH_NEGATIVE)]}
+
+    gain_a = (level["a"] - level["zero"]) / (hall_a["a"] - hall_a["zero"])
+    gain_b = (level["both"] - level["a"]) / (hall_b["both"] - hall_b["a"])
+    step_both = (hall_a["both"] - hall_a["zero"] + hall_b["both"] - hall_b["zero"]) / 2
+    gain = (level["both"] - level["zero"]) / step_both
+    step_full = (hall_a["both"] - hall_a["negative"] + hall_b["both"] - hall_b["negative"]) / 2
+    fs_gain = (level["both"] - level["negative"]) / step_full
+
+    offset = measure.mean(time, vout, *SETTLED) / gain
+    result = {
+        "gain_a": gain_a,
+        "gain_b": gain_b,
+        "gain": gain,
+        "fs_gain": fs_gain,
+        "gain_mismatch_pct": measure.mismatch_pct(gain_a, gain_b),
+        "offset_uv": abs(offset) * 1e6,
+        "idd_ma": measure.mean(time, data["idd"], *SETTLED) * 1e3,
+        "plate_min_ma": min(measure.minimum(time, data["ipa"], *SPIN_PERIOD),
+                            measure.minimum(time, data["ipb"], *SPIN_PERIOD)) * 1e3,
+    }
+    for plate in ("a", "b"):
+        opened = measure.tone(time, data[f"v{plate}"], CHOPPER, *OPEN_LOOP)
+        closed = measure.tone(time, data[f"v{plate}"], CHOPPER, *SETTLED)
+        result[f"ripple_{plate}_open_mv"] = opened * 1e3
+        result[f"ripple_{plate}_closed_uv"] = closed * 1e6
+        result[f"ripple_{plate}_db"] = measure.ratio_db(opened, closed)
+    return result
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    data = measure.load(os.path.join(folder, "channel.dat"),
+                        ["vout", "va", "vb", "idd", "ipa", "ipb", "hall_a", "hall_b"])
+    for name, value in figures(data).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except measure.MeasureError as error:
+        print(f"channel: {error}", file=sys.stderr)
+        sys.exit(1)

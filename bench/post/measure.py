@@ -1,0 +1,82 @@
+"""Waveform measurements shared by the bench post scripts."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    width = len(header)
+    try:
+        table = np.array([[float(value) for value in row] for row in rows if len(row) == width])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from error
+    if len(table) != len(rows):
+        raise MeasureError(f"{path}: {len(rows) - len(table)} rows of the wrong width")
+    columns = {name: table[:, index] for index, name in enumerate(header)}
+    missing = [name for name in ("time", *names) if name not in columns]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return columns
+
+
+def _window(time, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if time[0] > start or time[-1] < stop:
+        raise MeasureError(f"window {start} to {stop} is outside the run ({time[0]} to {time[-1]})")
+    return (time >= start) & (time <= stop)
+
+
+def mean(time, value, start, stop):
+    """Time average over [start, stop]."""
+    inside = _window(time, start, stop)
+    t, v = time[inside], value[inside]
+    if len(t) < 2:
+        raise MeasureError(f"window {start} to {stop} holds fewer than two points")
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
+def minimum(time, value, start, stop):
+    inside = _window(time, start, stop)
+    return float(np.min(value[inside]))
+
+
+def tone(time, value, frequency, start, stop):
+    """Peak amplitude of the component at frequency over a whole number of its periods."""
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"window {start} to {stop} is not a whole number of periods")
+    inside = _window(time, start, stop)
+    t, v = time[inside], value[inside]
+    phase = 2 * math.pi * frequency * t
+    span = t[-1] - t[0]
+    in_phase = np.trapezoid(v * np.cos(phase), t) * 2 / span
+    quadrature = np.trapezoid(v * np.sin(phase), t) * 2 / span
+    return float(math.hypot(in_phase, quadrature))
+
+
+def ratio_db(before, after):
+    """How far after lies below before, in dB."""
+    if before <= 0 or after <= 0:
+        raise MeasureError(f"ratio of non-positive amplitudes {before} and {after}")
+    return 20 * math.log10(before / after)
+
+
+def mismatch_pct(first, second):
+    return abs(first - second) / ((first + second) / 2) * 100

@@ -1,0 +1,55 @@
+.subckt spin_matrix P1 P2 P3 P4 IPLATE SENP SENN STIMSRC STIMSNK STIM POL SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 CH1 CH2 VDD VSS
+
+* bias in, plate terminals sit at 0.1 to 0.8 V so nfets pass the top too
+* 60/0.15: about 40 ohm at ss_hot with 0.75 V on the source
+xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* bias out to vss
+* 40/0.15: about 10 ohm with full gate drive, 5 mV at 0.5 mA
+xbiasout1 P3 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbiasout2 P4 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* sense pair, swapped in s2 and s4
+* 2/0.15: a few hundred ohm against 5 pf of cin, small charge injection
+xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensep4 SENP SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensen1 SENN SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensen2 SENN SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensen3 SENN SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsensen4 SENN SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* stimulus enable
+* 1/0.15 everywhere below: half a microamp flows
+xstimsrc STIMSRC STIM srcon VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstimsnk STIMSNK STIM snkon VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* polarity swap
+xpolinvp polb POL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpolinvn polb POL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpolsx srcon polb stimx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpolsy snkon polb stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpolcx snkon POL stimx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpolcy srcon POL stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stimulus chopper, hall sign on the active pair
+xchopxp stimx CH1 SENP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchopyn stimy CH1 SENN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchopxn stimx CH2 SENN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchopyp stimy CH2 SENP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+cwire1 P1 VSS 20f
+cwire2 P2 VSS 20f
+cwire3 P3 VSS 20f
+cwire4 P4 VSS 20f
+cwireplate IPLATE VSS 30f
+cwiresenp SENP VSS 15f
+cwiresenn SENN VSS 15f
+.ends spin_matrix

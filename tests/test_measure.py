@@ -1,0 +1,122 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench", "post"))
+import channel  # noqa: E402
+import measure  # noqa: E402
+
+STEP = 20e-9
+
+
+def grid(stop):
+    return np.arange(0, stop + STEP / 2, STEP)
+
+
+def square(time, amplitude, frequency):
+    return amplitude * np.sign(np.sin(2 * math.pi * frequency * time + 1e-9))
+
+
+def test_mean_of_offset_square():
+    time = grid(100e-6)
+    value = 0.25 + square(time, 1.0, 200e3)
+    assert measure.mean(time, value, 20e-6, 70e-6) == pytest.approx(0.25, abs=2e-3)
+
+
+def test_tone_of_square_is_four_over_pi():
+    time = grid(100e-6)
+    value = 0.3 + square(time, 2e-3, 200e3) + 1e-3 * np.sin(2 * math.pi * 400e3 * time)
+    assert measure.tone(time, value, 200e3, 40e-6, 60e-6) == pytest.approx(4 / math.pi * 2e-3, rel=0.01)
+
+
+def test_tone_needs_whole_periods():
+    time = grid(100e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, square(time, 1, 200e3), 200e3, 40e-6, 61e-6)
+
+
+def test_window_outside_run_fails():
+    time = grid(50e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.mean(time, time, 40e-6, 60e-6)
+
+
+def test_ratio_db_sign_and_order():
+    assert measure.ratio_db(20e-3, 1e-3) == pytest.approx(26.0206, abs=1e-3)
+    assert measure.ratio_db(1e-3, 20e-3) == pytest.approx(-26.0206, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_db(0.0, 1e-3)
+
+
+def test_mismatch_either_order():
+    assert measure.mismatch_pct(300.0, 297.0) == pytest.approx(1.0050, rel=1e-3)
+    assert measure.mismatch_pct(297.0, 300.0) == pytest.approx(1.0050, rel=1e-3)
+
+
+def test_minimum_picks_lowest_in_window():
+    time = grid(20e-6)
+    value = np.full_like(time, 0.5e-3)
+    value[(time > 5e-6) & (time < 5.1e-6)] = 0.2e-3
+    value[(time > 15e-6) & (time < 15.1e-6)] = 0.1e-3
+    assert measure.minimum(time, value, 0, 10e-6) == pytest.approx(0.2e-3)
+    assert measure.minimum(time, value, 10e-6, 20e-6) == pytest.approx(0.1e-3)
+
+
+def synthetic_channel(gain_a, gain_b, offset, current_a=0.5e-3, current_b=0.5e-3):
+    time = grid(360e-6)
+    hall_a = np.select([time < 100.01e-6, time < 300.01e-6, time < 340.01e-6], [1.5e-3, 0.0, 1.5e-3], -1.5e-3)
+    hall_b = np.select([time < 320.01e-6, time < 340.01e-6], [0.0, 1.5e-3], -1.5e-3)
+    ipa = np.full_like(time, current_a)
+    ipb = np.full_like(time, current_b)
+    real_a = hall_a * current_a / 0.5e-3
+    real_b = hall_b * current_b / 0.5e-3
+    vout = gain_a * real_a + gain_b * real_b + offset * (gain_a + gain_b)
+    open_ripple = square(time, 50e-3, 200e3) * (time < 60e-6)
+    closed_ripple = square(time, 1e-3, 200e3) * (time >= 60e-6)
+    data = {
+        "time": time, "vout": vout, "idd": np.full_like(time, 2.5e-3),
+        "ipa": ipa, "ipb": ipb, "hall_a": hall_a, "hall_b": hall_b,
+        "va": open_ripple + closed_ripple, "vb": 0.5 * (open_ripple + closed_ripple),
+    }
+    return data
+
+
+def test_channel_gains_offset_and_ripple():
+    result = channel.figures(synthetic_channel(303.0, 297.0, -20e-6, current_a=0.45e-3))
+    assert result["gain_a"] == pytest.approx(303.0, rel=1e-3)
+    assert result["gain_b"] == pytest.approx(297.0, rel=1e-3)
+    assert result["gain"] == pytest.approx(600.0 * (0.45 * 303 + 0.5 * 297) / (0.475 * 600), rel=2e-3)
+    assert result["gain_mismatch_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert result["offset_uv"] == pytest.approx(20.0 * 600 / result["gain"], rel=2e-3)
+    assert result["idd_ma"] == pytest.approx(2.5, rel=1e-6)
+    assert result["ripple_a_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+    assert result["ripple_b_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def test_channel_swapped_paths():
+    forward = channel.figures(synthetic_channel(297.0, 303.0, 20e-6))
+    assert forward["gain_a"] == pytest.approx(297.0, rel=1e-3)
+    assert forward["gain_b"] == pytest.approx(303.0, rel=1e-3)
+    assert forward["gain_mismatch_pct"] == pytest.approx(2.0, rel=1e-2)
+    assert forward["fs_gain"] == pytest.approx(600.0, rel=1e-3)
+
+
+def test_load_rejects_missing_and_garbled(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text("time vout\n0 1\n1e-9 2\n")
+    assert measure.load(good, ["vout"])["vout"][1] == 2
+    with pytest.raises(measure.MeasureError):
+        measure.load(good, ["vout", "va"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time vout\n0 1\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(garbled, ["vout"])
+    short = tmp_path / "short.dat"
+    short.write_text("time vout\n0 1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.load(short, ["vout"])
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "absent.dat", ["vout"])
