@@ -38,7 +38,8 @@ def load(path, names):
 def _window(time, start, stop):
     if stop <= start:
         raise MeasureError(f"empty window {start} to {stop}")
-    if time[0] > start or time[-1] < stop:
+    slack = 1e-12
+    if time[0] > start + slack or time[-1] < stop - slack:
         raise MeasureError(f"window {start} to {stop} is outside the run ({time[0]} to {time[-1]})")
     return (time >= start) & (time <= stop)
 

@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CORNER ?= tt
+CONFIG = signoff/norspin.toml
+
+.PHONY: all setup rtl channel bench test signoff check clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+rtl: build/norspin_seq.vvp
+
+build/norspin_seq.vvp: rtl/norspin_seq.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+channel: setup rtl
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+bench: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: setup test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+norspin start-up, enable with the supply up, then a 10 us supply ramp with enable high
+.include ip/bias.sp
+.include ip/phase_driver.sp
+.include ip/spin_matrix.sp
+.include ip/plate_amp.sp
+.include ip/summer.sp
+.include ip/ripple_loop.sp
+.include ip/comparator.sp
+.include ip/norspin.sp
+.include bench/channel_env.inc
+
+* enable at 2 us; supply off at 60 us and ramped back from 80 to 90 us with enable tied high
+vvdd vdd 0 pwl(0 {vdd} 60u {vdd} 60.1u 0 80u 0 90u {vdd})
+ven en_i 0 pwl(0 0 2u 0 2.002u {vdd} 60u {vdd} 60.1u 0 80u 0 90u {vdd})
+ren en_i en 1k
+vhalla ha 0 0
+vhallb hb 0 0
+vtest test 0 0
+vholdforce hold_force_a 0 0
+vstimallow stim_allow_a 0 {vdd}
+
+.save v(vdd) v(ready) v(init) v(xdut.vcm) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(outp) v(outn)
++ v(xdut.xampa.xp) v(xdut.xampa.xn) v(xdut.xampb.xp) v(xdut.xampb.xn)
++ i(vpa1) i(vpa2) i(vpa3) i(vpa4) i(vpb1) i(vpb2) i(vpb3) i(vpb4)
+
+.control
+set num_threads=1
+tran 20n 130u
+let supply = v(vdd)
+let ready = v(ready)
+let init = v(init)
+let vcm = v(xdut.vcm)
+let cm_a = (v(xdut.ap) + v(xdut.an)) / 2
+let cm_b = (v(xdut.bp) + v(xdut.bn)) / 2
+let cm_out = (v(outp) + v(outn)) / 2
+let in_a = (v(xdut.xampa.xp) + v(xdut.xampa.xn)) / 2
+let in_b = (v(xdut.xampb.xp) + v(xdut.xampb.xn)) / 2
+let ipa = (abs(i(vpa1)) + abs(i(vpa2)) + abs(i(vpa3)) + abs(i(vpa4))) / 2
+let ipb = (abs(i(vpb1)) + abs(i(vpb2)) + abs(i(vpb3)) + abs(i(vpb4))) / 2
+linearize supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb
+.endc
+.end
