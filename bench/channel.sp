@@ -28,7 +28,9 @@ vstimallow stim_allow_a 0 {vdd}
 
 .control
 set num_threads=1
-tran 20n 360u
+* the bridges would force trtol to 1 for every device, which triples the run time
+set xtrtol=7
+tran 20n 360u 0 100n
 let vout = v(outp) - v(outn)
 let va = v(xdut.ap) - v(xdut.an)
 let vb = v(xdut.bp) - v(xdut.bn)

@@ -25,7 +25,9 @@ vstimallow stim_allow_a 0 pwl(0 {vdd} 378u {vdd} 378.002u 0)
 
 .control
 set num_threads=1
-tran 20n 566u
+* the bridges would force trtol to 1 for every device, which triples the run time
+set xtrtol=7
+tran 20n 566u 0 100n
 let vout = v(outp) - v(outn)
 let pass = v(pass)
 let strobe = v(strobe)

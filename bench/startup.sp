@@ -25,7 +25,9 @@ vstimallow stim_allow_a 0 {vdd}
 
 .control
 set num_threads=1
-tran 20n 130u
+* the bridges would force trtol to 1 for every device, which triples the run time
+set xtrtol=7
+tran 20n 130u 0 100n
 let supply = v(vdd)
 let ready = v(ready)
 let init = v(init)

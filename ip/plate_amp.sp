@@ -1,69 +1,76 @@
 .subckt plate_amp INP INN OUTP OUTN H1T H1B H2T H2B VCM IB INIT CH1 CH1B CH2 CH2B DB DBB VDD VSS
 
-* input capacitors
-* Cin and Cf are 3 um x 3 um units, so their ratio holds over the MIM edge corners. m= copies
-* share one mismatch draw, and mult= scales that draw to the area of the whole array.
-xcinp INP XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=282 mult=282
-xcinn INN XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=282 mult=282
-
-* feedback capacitors
+* input and feedback capacitors
+* both arrays use one 3 um x 3 um unit (19.8 fF), so their ratio holds over the MIM edge corners.
+* copies made with m= share one mismatch draw, and mult= scales that draw to the area of the array.
+xcinp INP XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283
+xcinn INN XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283
 xcfp ON XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5
 xcfn OP XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5
 
 * pseudo-resistors across cf
-xpra XP XP PRP PRP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, low leakage
-xprb ON ON PRP PRP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, low leakage
-xprc XN XN PRN PRN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, low leakage
-xprd OP OP PRN PRN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, low leakage
+xpra XP XP PRP PRP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+xprb ON ON PRP PRP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+xprc XN XN PRN PRN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
+xprd OP OP PRN PRN sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
 
 * bias
-xmib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference diode
-xmb1 VBP2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into pmos bias branch
-xrb VBP1 VBP2 VSS sky130_fd_pr__res_high_po w=0.35 l=27 $ 30 kohm, sets the folding source drop
-xmbpc VBP1 VBP2 FB VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ replica of output cascode
-xmbp FB VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ folding source density at 10 uA
+xmib IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA reference diode
+xmb1 VBP IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA into the pmos branch
+xmbpc VBP VBP FB VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ replica of the output cascode
+xmbp FB VBP VDD VDD sky130_fd_pr__pfet_01v8 w=14.5 l=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 $ folding source density at 10 uA
 
-* input pair and tail
-xmtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 200 uA, low vdsat
-xm1 FN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion, gm near 2.2 mS
-xm2 FP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.3 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ weak inversion, gm near 2.2 mS
+* input pair
+* the pair is cascoded, because its own drain resistance would otherwise set the folding node
+* resistance. the cascode gate sits one resistor drop above the tail, which fixes the pair's drain room.
+xmtail TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=208 l=1 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ 260 uA at low vdsat
+xm1 DN XP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion for gm
+xm2 DP XN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 ad=58 as=58 pd=400.58 ps=400.58 $ weak inversion for gm
+xmkn FN VBC DN VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ small drain area on the folding node
+xmkp FP VBC DP VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ small drain area on the folding node
+xmkb VBC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.3 l=1 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ 4 uA for the cascode bias
+xmkd VBC VBC KS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.493 as=0.493 pd=3.98 ps=3.98 $ cascode current density
+xrk KS TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ 45 kohm, pair drain room
 
-* folding sources
-xmfp FP VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 134 uA at vdsat near 0.12 V
-xmfn FN VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 134 uA at vdsat near 0.12 V
-
-* output branches
-xmpcp OP VBP2 FP VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA, matches bias replica
-xmpcn ON VBP2 FN VDD sky130_fd_pr__pfet_01v8_lvt w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA, matches bias replica
-xmncp OP VCM SP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, keeps sink drain above 0.2 V
-xmncn ON VCM SN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, keeps sink drain above 0.2 V
-xmsp SP CMG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, long for output resistance
-xmsn SN CMG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, long for output resistance
+* folding sources and output branches
+xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 158 uA, regular vth sets its drain room
+xmfn FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 158 uA, regular vth sets its drain room
+xmpcp OP VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
+xmpcn ON VBP FN VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
+* the nmos cascodes take VCM as gate bias, which leaves the sinks about 0.2 V at ss_cold
+xmncp OP VCM SP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for low vgs
+xmncn ON VCM SN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for low vgs
+xmsp SP IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 10 uA, long for output resistance
+xmsn SN IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 10 uA, long for output resistance
 
 * common-mode feedback
-xmct CMS VBP1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 20 uA tail
-xmcsp VSS OP CMS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for headroom
-xmcsn VSS ON CMS VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion for headroom
-xmcr CMG VCM CMS VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sum of both sense widths
-xmcd CMG CMG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the sinks
+* each output drives one sense device into each folding node, so the differential currents cancel
+xmct CMS IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail
+xmspa FP OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
+xmspb FN OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
+xmsna FP ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
+xmsnb FN ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
+xmcr VDD VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sum of the sense widths
 
 * correction transconductor
-xmc1t FP H1T CA1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low gate level
-xmc1b FN H1B CB1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low gate level
-xrc1 CA1 CB1 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 24 kohm degeneration
-xmt1a CA1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA
-xmt1b CB1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA
-xmc2t FN H2T CA2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low gate level
-xmc2b FP H2B CB2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, low gate level
-xrc2 CA2 CB2 VSS sky130_fd_pr__res_high_po w=0.35 l=21.5 $ 24 kohm degeneration
-xmt2a CA2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA
-xmt2b CB2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 12 uA
+xmc1t FP H1T CA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
+xmc1b FN H1B CB VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
+xmc2t FN H2T CC VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
+xmc2b FP H2B CD VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
+xrca CA CS VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ degeneration
+xrcb CB CS VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ degeneration
+xrcc CC CS VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ degeneration
+xrcd CD CS VSS sky130_fd_pr__res_high_po w=0.35 l=2.5 $ degeneration
+xmcs CS IB VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=1 ad=8.352 as=8.352 pd=58.18 ps=58.18 $ 36 uA tail
 
 * init clamps
-xmip XP INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
-xmin XN INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
-xmop OP INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
-xmon ON INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
+* the input clamps are pmos with their well on VCM, so no junction of the input node sees a rail
+xmiinv INITB INIT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xmiinvn INITB INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xmip XP INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
+xmin XN INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
+xmop OP INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small
+xmon ON INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small
 
 * output chopper
 xmh1p OP CH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 3 kohm at ss_cold

@@ -1,76 +1,78 @@
 .subckt summer AP AN BP BN OUTP OUTN VCM IB VDD VSS
 
 * bias from the 10 uA input
+* 1.25 uA/sq, long L for mirror accuracy
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* long L for mirror accuracy, 1.25 uA/sq
-xmr LREF IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 10 uA into the load reference
-xmlr LREF LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22.4 l=11 ad=6.496 as=6.496 pd=45.38 ps=45.38
+xmr LREF IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * same density as the loads
+xmlr LREF LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22.4 l=11 ad=6.496 as=6.496 pd=45.38 ps=45.38
 
 * input stage
+* The input pair is a standard nfet for its lower mismatch. Its tail still
+* keeps about 60 mV above saturation at 1.62 V and -40 C.
+* fixed 20 uA of the 25 uA tail
 xm0 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* fixed 20 uA of the tail
+* large area for offset, weak inversion, gate capacitance near 2 pF
 xm1 X1 SUMP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-* large area for offset, weak inversion
 xm2 X2 SUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-* matched to xm1
+* 12.5 uA loads, long and in strong inversion for offset
 xm3 X1 LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=11 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* 12.5 uA load, long L for offset and gain
 xm4 X2 LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=11 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* matched to xm3
 
 * output stage
+* 100 uA, low overdrive for the swing to VDD - 0.36 V
 xm5 OUTP X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* 100 uA, low overdrive for swing
 xm6 OUTN X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* matched to xm5
+* 100 uA sinks, ratio 10 to the bias diode
 xm7 OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* 100 uA sink, ratio 10
 xm8 OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=2 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* matched to xm7
 
 * miller compensation
 xrzp X1 ZP VSS sky130_fd_pr__res_high_po w=1 l=5
 xrzn X2 ZN VSS sky130_fd_pr__res_high_po w=1 l=5
-xccp ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xccn ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xccp ZP OUTP sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+xccn ZN OUTN sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
-* output common-mode control
-* The metal links below carry the whole feedback and sense current of each
-* output. The stability bench opens them to inject its test signals.
+* loop-break links
+* Each link carries the whole feedback and sense current of its output.
+* The stability bench opens them to inject its test signals.
 rlinkp OUTP FBP sky130_fd_pr__res_generic_m1 w=1 l=1
 rlinkn OUTN FBN sky130_fd_pr__res_generic_m1 w=1 l=1
+
+* output common-mode sense
 xrcp FBP VS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 xrcn FBN VS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271
 xcsp FBP VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcsn FBN VS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xm11 CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* common-mode amplifier into the input tail
+* The controlled part of the tail is kept near a quarter of it, because its
+* transconductance sets the common-mode loop bandwidth.
 * 10 uA
-xm9 CE VS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xm11 CTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * lvt for the 0.81 V common mode
+xm9 CE VS CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xm10 CD VCM CTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* matched to xm9
+* small diodes and 1:1 mirror, keep their poles high
 xm16 CE CE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* matched to xm12
 xm12 CD CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small, keeps the pole high
 xm13 CN CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1:1 mirror
-xm14 CN CN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 5 uA diode
+xm14 CN CN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ratio 1.25, centres the amplifier at the tail's real shortfall
 xm15 TAIL CN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* controlled 5 uA of the tail
 
 * input and feedback resistors
 * Every resistor has its r1 end on a summing node, so that the body voltage
-* coefficient of the kit model is the same for Rin and Rf.
+* coefficient of the kit model is the same for Rin and Rf. Rf is trimmed
+* 0.15% long to make up for the finite loop gain at tt.
 xrap AP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xrbp BP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xran AN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xrbn BN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
-xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4062
-xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4062
+xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4068
+xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4068
 xcfp FBN SUMP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcfn FBP SUMN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 

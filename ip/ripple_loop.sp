@@ -1,0 +1,191 @@
+.subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P1 P1B P2 P2B P1S1 P1S1B P1S2 P1S2B P1S3 P1S3B P1S4 P1S4B SA SAB SB SBB VDD VSS
+
+* mim sides in um, cs over ch sets the removal per serve period
+.param cs_side=26.57 ch_side=77.46
+
+* input select
+xsel_ap_n AP SA sample_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt pair conducts at vcm, 1.62 V
+xsel_ap_p AP SAB sample_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum lvt length
+xsel_an_n AN SA sample_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xsel_an_p AN SAB sample_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xsel_bp_n BP SB sample_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xsel_bp_p BP SBB sample_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xsel_bn_n BN SB sample_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xsel_bn_p BN SBB sample_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+
+* bus release during transfer
+* the bus floats in P2, so the served amplifier does not carry the sampling capacitors while it
+* settles after the deadband. its voltage drops out of the transfer because each line has two
+* capacitors on each integrator input.
+xbus_p_n sample_p P2B bus_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
+xbus_p_p sample_p P2 bus_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
+xbus_n_n sample_n P2B bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
+xbus_n_p sample_n P2 bus_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
+
+* sampling capacitors, bottom plate on the bus, pairs 2 and 4 crossed
+xcs_a1 top_a1 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b1 top_b1 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a2 top_a2 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b2 top_b2 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a3 top_a3 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b3 top_b3 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a4 top_a4 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b4 top_b4 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+
+* top-plate sampling onto the autozeroed inputs
+* tops sit at the integrator common mode, near 0.87 V at every corner, where a lone lvt pfet conducts.
+xsmp_a1 top_a1 P1S1B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small charge, about 150 ns into cs at ss_cold
+xsmp_b1 top_b1 P1S1B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a2 top_a2 P1S2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b2 top_b2 P1S2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a3 top_a3 P1S3B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b3 top_b3 P1S3B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a4 top_a4 P1S4B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b4 top_b4 P1S4B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+
+* transfer of all four pairs
+xtrf_a1 top_a1 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as sampling switch
+xtrf_b1 top_b1 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a2 top_a2 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b2 top_b2 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a3 top_a3 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b3 top_b3 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a4 top_a4 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b4 top_b4 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+
+* integrator amplifier
+xamp in_p in_n out_p out_n out_p out_n IB VDD VSS ripple_loop_ota
+
+* autozero, opens with P2 and closes only after both hold pairs are released
+xaz_n_in in_n zero_gate mid_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 30 kohm pair against the 1 pf output load
+xaz_n_out mid_n P2 out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xaz_p_in in_p zero_gate mid_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xaz_p_out mid_p P2 out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+
+* hold capacitors, integration capacitors of the served amplifier in P2
+xch_a1 HA1B HA1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
+xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
+xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
+xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
+
+* hold switches
+xhold_a1t HA1T hold_a_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 kohm at the lowest swing, ss_cold
+xhold_a1b HA1B hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_a2t HA2T hold_a_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_a2b HA2B hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_b1t HB1T hold_b_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_b1b HB1B hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_b2t HB2T hold_b_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_b2b HB2B hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+
+* init shorts
+xinit_a1 HA1T init_inv HA1B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 20 us is long, keep it small
+xinit_a2 HA2T init_inv HA2B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xinit_b1 HB1T init_inv HB1B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xinit_b2 HB2T init_inv HB2B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+
+* init inverter
+xinit_inv_p init_inv INIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xinit_inv_n init_inv INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+
+* transfer enable, low while HOLD or INIT
+* init also blocks transfers, since the short alone drains a transfer only slowly.
+xen_p1 enable_mid HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
+xen_p2 enable INIT enable_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
+xen_n1 enable HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+xen_n2 enable INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+
+* hold gate A, low for P2 and SA and enable
+xga_p1 hold_a_gate P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xga_p2 hold_a_gate SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xga_p3 hold_a_gate enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xga_n1 hold_a_gate P2 ga_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xga_n2 ga_1 SA ga_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xga_n3 ga_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+
+* hold gate B
+xgb_p1 hold_b_gate P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgb_p2 hold_b_gate SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgb_p3 hold_b_gate enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgb_n1 hold_b_gate P2 gb_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xgb_n2 gb_1 SB gb_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xgb_n3 gb_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+
+* autozero gate, low once both hold gates are high
+xgz_p1 zero_gate hold_a_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgz_p2 zero_gate hold_b_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgz_n1 zero_gate hold_a_gate gz_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
+xgz_n2 gz_1 hold_b_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
+
+* wire loads
+cw_sample_p sample_p VSS 10f
+cw_sample_n sample_n VSS 10f
+cw_bus_p bus_p VSS 80f
+cw_bus_n bus_n VSS 80f
+cw_top_a1 top_a1 VSS 3f
+cw_top_b1 top_b1 VSS 3f
+cw_top_a2 top_a2 VSS 3f
+cw_top_b2 top_b2 VSS 3f
+cw_top_a3 top_a3 VSS 3f
+cw_top_b3 top_b3 VSS 3f
+cw_top_a4 top_a4 VSS 3f
+cw_top_b4 top_b4 VSS 3f
+cw_in_p in_p VSS 15f
+cw_in_n in_n VSS 15f
+cw_out_p out_p VSS 10f
+cw_out_n out_n VSS 10f
+cw_ha1t HA1T VSS 150f
+cw_ha2t HA2T VSS 150f
+cw_hb1t HB1T VSS 150f
+cw_hb2t HB2T VSS 150f
+cw_ha1b HA1B VSS 10f
+cw_ha2b HA2B VSS 10f
+cw_hb1b HB1B VSS 10f
+cw_hb2b HB2B VSS 10f
+
+.ends ripple_loop
+
+.subckt ripple_loop_ota inp inn outp outn sensep sensen ib vdd vss
+
+* bias from the 10 uA input
+* the input node also sets the output common mode, 0.22 V above the nfet reference.
+xrbias_nc ib bias_n vss sky130_fd_pr__res_high_po w=0.35 l=21.97 ; 22 kohm, 0.22 V of cascode headroom
+xmb1 bias_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA, reference of the nfet mirrors
+xmb2 bias_pc bias_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA for the pfet cascode bias
+xrbias_p bias_pd bias_pc vss sky130_fd_pr__res_high_po w=0.35 l=82 ; 78 kohm, 0.34 V across the folding sources
+xmb3 bias_pd bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; density of the pfet cascodes
+
+* input pair and tail
+xm1 fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; weak inversion at 5 uA, lvt for headroom
+xm2 fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as above
+xm3 tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA, copy of the reference
+
+* folded cascode
+xm4 fold_n bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; fixed 7.5 uA, 1.5 times the bias diode
+xm5 fold_p bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; as above
+xm4c fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA trimmed by the cmfb, small gate keeps its pole high
+xm5c fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as above
+xm6 outn bias_pc fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 5 uA cascode
+xm7 outp bias_pc fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as above
+xm8 outn ib sink_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA cascode
+xm9 outp ib sink_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as above
+xm10 sink_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 5 uA, half the reference
+xm11 sink_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; as above
+
+* common-mode feedback, two pairs so that a differential swing leaves the sensed mean alone
+xmc1 vdd sensep cm_tail_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for a wide linear range
+xmc2 cmfb ib cm_tail_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xmc3 vdd sensen cm_tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xmc4 cmfb ib cm_tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xmc5 cm_tail_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.5 uA
+xmc6 cm_tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.5 uA
+xmc7 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA diode, copy of xm4c
+
+* output compensation, sets the dominant pole of both loops
+xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
+xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF
+
+* wire loads
+cw_fold_n fold_n vss 5f
+cw_fold_p fold_p vss 5f
+.ends ripple_loop_ota
