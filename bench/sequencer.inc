@@ -11,7 +11,8 @@ rstim stim_o stim 1k
 rpol pol_o pol 1k
 rstrobe strobe_o strobe 1k
 rpass pass 0 1meg
-.model seq_adc adc_bridge(in_low={vdd/2-0.1} in_high={vdd/2+0.1})
+* one threshold: a band between in_low and in_high passes x, which the flops take as a second edge
+.model seq_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 .model seq_or d_or
 .model seq_and d_and

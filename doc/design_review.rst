@@ -101,8 +101,9 @@ built yet says so, and the item stands in ``signoff/pending``.
        to a rail within INIT and Cf keeps that charge, which the 8 mV correction range cannot
        remove.
      - serious
-     - INIT also clamps both OTA outputs to VCM ahead of the output chopper. Inputs and outputs
-       are released together at the same INIT edge.
+     - INIT also shorts the two OTA outputs together ahead of the output chopper, so Cf holds no
+       differential charge at release. Clamping them to VCM instead lifted VCM by 0.2 V during
+       INIT. Inputs and outputs are released together at the same INIT edge.
      - Rows ``ripple_a`` and ``ripple_b`` over mismatch samples, and the startup bench.
    * - D2
      - The rows judge schematics only, so a routing capacitance in parallel with Cf that drops the

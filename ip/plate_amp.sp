@@ -69,8 +69,9 @@ xmiinv INITB INIT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xmiinvn INITB INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
 xmip XP INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
 xmin XN INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
-xmop OP INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small
-xmon ON INIT VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small
+* the outputs are shorted to each other, not clamped to vcm: clamped outputs fed 40 uA into the
+* 10 kohm vcm divider and lifted it by 0.2 V, which then stayed on the input nodes after release
+xmoo OP INIT ON VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small
 
 * output chopper
 xmh1p OP CH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 3 kohm at ss_cold

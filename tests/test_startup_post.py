@@ -18,15 +18,14 @@ def record(enable_settle=10e-6, ramp_settle=20e-6, cm_late=0.0):
     current = np.full_like(time, 0.5e-3)
     ready = np.full_like(time, VDD)
     init = np.zeros_like(time)
-    for start, settle in ((2e-6, enable_settle), (80e-6, ramp_settle)):
+    for start, settle in ((startup.ENABLE, enable_settle), (startup.RAMP, ramp_settle)):
         early = (time >= start) & (time < start + settle)
         vcm[early] = 0.5
         current[early] = 0.1e-3
         ready[(time >= start) & (time < start + 1e-6)] = 0
         init[(time >= start + 1e-6) & (time < start + 21.25e-6)] = VDD
-    vcm[(time >= 60e-6) & (time < 80e-6)] = 0.9
-    cm = vcm.copy()
-    cm[(time >= 2e-6) & (time < 2e-6 + cm_late)] += 0.05
+        cm = vcm.copy()
+    cm[(time >= startup.ENABLE) & (time < startup.ENABLE + cm_late)] += 0.05
     data.update(supply=np.full_like(time, VDD), ready=ready, init=init, vcm=vcm, cm_a=cm, cm_b=vcm.copy(),
                 cm_out=vcm.copy(), in_a=vcm.copy(), in_b=vcm.copy(), ipa=current, ipb=current.copy())
     return data

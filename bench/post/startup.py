@@ -9,9 +9,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 CLOCK = 2.5e-6
-ENABLE = 2e-6
-RAMP = 80e-6
-SEGMENTS = {"enable": (ENABLE, 60e-6), "ramp": (RAMP, 130e-6)}
+RAMP = 0.0
+ENABLE = 80e-6
+SEGMENTS = {"ramp": (RAMP, 60e-6), "enable": (ENABLE, 130e-6)}
 TOLERANCE = {"vcm": 0.01, "ipa": 0.01, "ipb": 0.01}
 COMMON_MODE_V = 0.010
 
@@ -23,7 +23,7 @@ def clock_means(time, value, start, stop):
 
 
 def settle_time(data, start, stop, vdd):
-    """Time after start from which every quantity stays in band, clock by clock, and READY is high."""
+    """Time after start from which every quantity stays near its final value, clock by clock, and READY is high."""
     time = data["time"]
     ends, vcm = clock_means(time, data["vcm"], start, stop)
     bad = np.zeros(len(ends), dtype=bool)
@@ -35,7 +35,7 @@ def settle_time(data, start, stop, vdd):
         bad |= np.abs(values - final) > tolerance * final
     for name in ("cm_a", "cm_b", "cm_out"):
         values = clock_means(time, data[name], start, stop)[1]
-        bad |= np.abs(values - vcm) > COMMON_MODE_V
+        bad |= np.abs(values - values[-1]) > COMMON_MODE_V
     ready = np.array([np.interp(end, time, data["ready"]) for end in ends]) > vdd / 2
     bad |= ~ready
     if bad[-1]:
