@@ -45,7 +45,7 @@ coutn outn 0 2p
 set num_threads=1
 * the chopper moves the signal band to 200 khz, so the density there is the estimate
 noise v(outp,outn) vhall lin 1 200k 200k
-let vn_nv = inoise_spectrum[0] * 1e9
+let vn_nv = inoise_spectrum * 1e9
 print vn_nv
 .endc
 .end

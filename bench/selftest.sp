@@ -21,6 +21,10 @@ rtest test_i test 1k
 vholdforce hold_force_a 0 0
 vstimallow stim_allow_a 0 pwl(0 {vdd} 378u {vdd} 378.002u 0)
 
+* gear integration: trapezoidal steps across the balanced latch ring instead of regenerating,
+* which with the coarse steps of this bench gave wrong comparator decisions 75 mV from the threshold
+.option method=gear
+
 .save v(outp) v(outn) v(pass) v(strobe) v(stim) v(test)
 
 .control

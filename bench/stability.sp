@@ -39,7 +39,7 @@ rch2b ch2bsource ch2b 1k
 rdb dbsource db 1k
 rdbb dbbsource dbb 1k
 
-* plate amplifier summer inputs and output load
+* plate amplifier output load, the summer inputs
 rloadp plate_outp vcmsource 1meg
 rloadn plate_outn vcmsource 1meg
 cloadp plate_outp 0 2p
@@ -258,9 +258,10 @@ iin 0 xin dc 0 ac {-im/2}
 set num_threads=1
 
 * sources that power each block
-* each block runs with the other two at zero. with all three powered the merged operating point
-* does not converge and falls back to a transient op, which leaves the floating nodes of the plate
-* amplifier and the integrator at other voltages than the block decks find.
+* each block runs with the other two switched off, so a new nonzero source joins its block's list.
+* with all three powered the merged operating point does not converge and falls back to a
+* transient op, which leaves the floating nodes of the plate amplifier and the integrator at other
+* voltages than the block decks find.
 set plate_sources = ( vplate_vdd ibias vcmsource vinp vinn vh1t vh1b vh2t vh2b vch1 vch2b vdbb )
 set summer_sources = ( vsummer_vdd vsummer_cm isummer_bias vsummer_ap vsummer_an vbn vthp vthn )
 set ripple_sources = ( vripple_vdd vripple_cm voff ibt iba ibi )
@@ -323,8 +324,6 @@ alter @iprobefp[acmag] = 0.5
 alter @iprobefn[acmag] = 0.5
 ac dec 40 1k 10g
 set fdb = $curplot
-alter @iprobefp[acmag] = 0
-alter @iprobefn[acmag] = 0
 
 * plate amplifier return ratios
 * in the differential loop the feedback capacitors couple both ways, so only the difference of

@@ -84,6 +84,14 @@ xinit_a2 HA2T init_inv HA2B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1
 xinit_b1 HB1T init_inv HB1B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
 xinit_b2 HB2T init_inv HB2B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
 
+* init common mode
+* the pairs float from power-up, and leakage had lifted them to 1.7 V, which starved the correction
+* transconductor and held the amplifier's output common mode at 1.34 V until the first serve
+xinit_cm_a1 HA1B init_inv VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the shorts
+xinit_cm_a2 HA2B init_inv VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the shorts
+xinit_cm_b1 HB1B init_inv VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the shorts
+xinit_cm_b2 HB2B init_inv VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as the shorts
+
 * init inverter
 xinit_inv_p init_inv INIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xinit_inv_n init_inv INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
