@@ -3,19 +3,27 @@
 * bias from the 10 uA input
 * 1.25 uA/sq, long L for mirror accuracy
 xmb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 10 uA into the load reference
-xmr LREF IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* load reference through a replica of the input pair
+* The replica starves together with the input tail when the summing nodes
+* fall, so the loads follow it and the outputs stay up instead of dropping
+* to VSS. In normal operation it passes the full 10 uA.
+* 10 uA replica tail, same density as the input tail
+xmr RTAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* same density as the input pair, short for low gate capacitance
+xmrp LREF SUMP RTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmrn LREF SUMN RTAIL VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * same density as the loads
 xmlr LREF LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22.4 l=11 ad=6.496 as=6.496 pd=45.38 ps=45.38
 
 * input stage
-* The input pair is a standard nfet for its lower mismatch. Its tail still
-* keeps about 60 mV above saturation at 1.62 V and -40 C.
+* The pair is lvt for common-mode range and large for offset. A standard
+* nfet pair lost its tail when one plate amplifier's output common mode
+* fell 0.14 V below VCM at ss_cold.
 * fixed 20 uA of the 25 uA tail
 xm0 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* large area for offset, weak inversion, gate capacitance near 2 pF
-xm1 X1 SUMP TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
-xm2 X2 SUMN TAIL VSS sky130_fd_pr__nfet_01v8 w=100 l=4 ad=29 as=29 pd=200.58 ps=200.58
+* 1000 um2 for offset, weak inversion, gate capacitance near 4.6 pF
+xm1 X1 SUMP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=5 ad=58 as=58 pd=400.58 ps=400.58
+xm2 X2 SUMN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=5 ad=58 as=58 pd=400.58 ps=400.58
 * 12.5 uA loads, long and in strong inversion for offset
 xm3 X1 LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=11 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xm4 X2 LREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=11 ad=8.12 as=8.12 pd=56.58 ps=56.58
@@ -60,19 +68,19 @@ xm12 CD CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 xm13 CN CD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5 uA diode
 xm14 CN CN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ratio 1.25, centres the amplifier at the tail's real shortfall
-xm15 TAIL CN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ratio 1, centres the amplifier at the tail's real shortfall
+xm15 TAIL CN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * input and feedback resistors
 * Every resistor has its r1 end on a summing node, so that the body voltage
 * coefficient of the kit model is the same for Rin and Rf. Rf is trimmed
-* 0.15% long to make up for the finite loop gain at tt.
+* 0.2% long to make up for the finite loop gain at tt.
 xrap AP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xrbp BP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xran AN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
 xrbn BN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677
-xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4068
-xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4068
+xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4070
+xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4070
 xcfp FBN SUMP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 xcfn FBP SUMN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
