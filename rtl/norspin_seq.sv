@@ -24,8 +24,7 @@ module norspin_seq #(
     SETTLE,
     IDLE,
     FREEZE,
-    POSITIVE,
-    NEGATIVE,
+    MEASURE,
     RELEASE,
     DONE
   } state_t;
@@ -99,34 +98,26 @@ module norspin_seq #(
             stim_q <= 1'b1;
             pol_q <= 1'b0;
             count <= '0;
-            state <= POSITIVE;
+            state <= MEASURE;
           end
 
-        POSITIVE:
+        // positive stimulus first, then the same dwell with the threshold swapped
+        MEASURE:
           if (!test_q) begin
             stim_q <= 1'b0;
             pol_q <= 1'b0;
             state <= RELEASE;
           end else if (count == DWELL_CLOCKS) begin
-            first_result <= cmp;
-            pol_q <= 1'b1;
             count <= '0;
-            state <= NEGATIVE;
-          end else begin
-            strobe <= count == DWELL_CLOCKS - 1;
-            count <= count + 1'b1;
-          end
-
-        NEGATIVE:
-          if (!test_q) begin
-            stim_q <= 1'b0;
-            pol_q <= 1'b0;
-            state <= RELEASE;
-          end else if (count == DWELL_CLOCKS) begin
-            pass <= first_result & ~cmp;
-            stim_q <= 1'b0;
-            pol_q <= 1'b0;
-            state <= RELEASE;
+            if (!pol_q) begin
+              first_result <= cmp;
+              pol_q <= 1'b1;
+            end else begin
+              pass <= first_result & ~cmp;
+              stim_q <= 1'b0;
+              pol_q <= 1'b0;
+              state <= RELEASE;
+            end
           end else begin
             strobe <= count == DWELL_CLOCKS - 1;
             count <= count + 1'b1;

@@ -120,3 +120,13 @@ def test_load_rejects_missing_and_garbled(tmp_path):
         measure.load(short, ["vout"])
     with pytest.raises(measure.MeasureError):
         measure.load(tmp_path / "absent.dat", ["vout"])
+
+
+def test_report_prints_figures_or_fails(tmp_path, capsys):
+    (tmp_path / "run.dat").write_text("time vout\n0 1\n1e-6 3\n")
+    status = measure.report("bench", "run.dat", ["vout"], lambda data: {"peak_v": data["vout"].max()},
+                            ["post", str(tmp_path)])
+    assert status == 0
+    assert capsys.readouterr().out == "peak_v = 3\n"
+    assert measure.report("bench", "run.dat", ["vb"], lambda data: {}, ["post", str(tmp_path)]) == 1
+    assert measure.report("bench", "absent.dat", ["vout"], lambda data: {}, ["post", str(tmp_path)]) == 1

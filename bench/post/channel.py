@@ -63,17 +63,7 @@ def figures(data):
     return result
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    data = measure.load(os.path.join(folder, "channel.dat"),
-                        ["vout", "va", "vb", "idd", "ipa", "ipb", "hall_a", "hall_b"])
-    for name, value in figures(data).items():
-        print(f"{name} = {value:.6g}")
-
+COLUMNS = ["vout", "va", "vb", "idd", "ipa", "ipb", "hall_a", "hall_b"]
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except measure.MeasureError as error:
-        print(f"channel: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.report("channel", "channel.dat", COLUMNS, figures, sys.argv))

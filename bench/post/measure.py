@@ -1,6 +1,8 @@
 """Waveform measurements shared by the bench post scripts."""
 
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -81,3 +83,21 @@ def ratio_db(before, after):
 
 def mismatch_pct(first, second):
     return abs(first - second) / ((first + second) / 2) * 100
+
+
+def supply(argv):
+    """The corner's supply: from the sign-off tool, or the second argument."""
+    return float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(argv[2])
+
+
+def report(bench, filename, columns, figures, argv):
+    """Prints a bench's figures from its wrdata file; returns 1, with the reason, when any is missing."""
+    try:
+        folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+        values = figures(load(os.path.join(folder, filename), columns))
+    except (MeasureError, KeyError, IndexError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

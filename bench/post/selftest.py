@@ -54,18 +54,7 @@ def figures(data, vdd):
     }
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(argv[2])
-    data = measure.load(os.path.join(folder, "selftest.dat"),
-                        ["vout", "pass", "strobe", "stim", "test"])
-    for name, value in figures(data, vdd).items():
-        print(f"{name} = {value:.6g}")
-
+COLUMNS = ["vout", "pass", "strobe", "stim", "test"]
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"selftest: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.report("selftest", "selftest.dat", COLUMNS, lambda data: figures(data, measure.supply(sys.argv)), sys.argv))

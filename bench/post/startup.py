@@ -66,18 +66,7 @@ def figures(data, vdd):
     return result
 
 
-def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(argv[2])
-    data = measure.load(os.path.join(folder, "startup.dat"),
-                        ["supply", "ready", "init", "vcm", "cm_a", "cm_b", "cm_out", "in_a", "in_b", "ipa", "ipb"])
-    for name, value in figures(data, vdd).items():
-        print(f"{name} = {value:.6g}")
-
+COLUMNS = ["supply", "ready", "init", "vcm", "cm_a", "cm_b", "cm_out", "in_a", "in_b", "ipa", "ipb"]
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv)
-    except (measure.MeasureError, KeyError, IndexError, ValueError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.report("startup", "startup.dat", COLUMNS, lambda data: figures(data, measure.supply(sys.argv)), sys.argv))

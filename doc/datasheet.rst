@@ -1,0 +1,80 @@
+norspin datasheet
+=================
+
+norspin reads two spinning-current Hall plates and delivers their summed Hall voltage at a gain of 600 as a differential voltage. It is built on the SKY130 1.8 V devices, kit poly resistors and MIM capacitors. The sequencer is synthesisable SystemVerilog. This is a first cut: every figure below is from the schematic at the corners named, and the layout is not drawn yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - EN
+     - input
+     - enable; bias is off and the sequencer is reset while low
+   * - IREF
+     - input
+     - 10 uA reference current into the block
+   * - PA1-PA4, PB1-PB4
+     - analog
+     - terminals of plates A and B, in order around each plate
+   * - CLK
+     - input
+     - 400 kHz clock; each spin phase starts 30 ns after a rising edge
+   * - S1-S4
+     - input
+     - spin phases, one clock each, 20 ns apart at every edge
+   * - C1, C2
+     - input
+     - output-chopper phases, C1 in S1 and S3, C2 in S2 and S4, from 150 ns after the spin edge to 20 ns
+       before the next
+   * - SELA, SELB
+     - input
+     - loop select, one spin period each, switching at the falling CLK edge inside S1, 20 ns apart
+   * - TEST
+     - input
+     - self-test request
+   * - THP, THN
+     - input
+     - self-test threshold, 75 mV differential about VDD/2
+   * - OUTP, OUTN
+     - output
+     - 600 times the Hall voltage, for a load of up to 2 pF on each
+   * - PASS
+     - output
+     - self-test result, valid from the end of the test until TEST falls
+
+Operation
+---------
+
+After EN rises and the bias block reports READY, the sequencer holds the amplifier input nodes at VDD/2
+for eight clocks (INIT). The ripple-reduction loop then serves each amplifier once every 20 us and removes
+about 60% of its offset ripple at each serve. The output is valid from about 100 us after EN.
+
+The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
+on both plates (+-0.9 V at the output).
+
+Self-test
+---------
+
+A rising TEST freezes both corrections (HOLD) at the next falling CLK edge and routes 1/1024 of each
+plate's bias current to its active sense pair with the sign of a Hall signal. After eight spin periods the
+comparator is strobed against THP-THN, the polarity is reversed, and after eight more spin periods it is
+strobed against the swapped threshold. PASS is set when both strobes pass and cleared when TEST falls.
+PASS is valid about 174 us after TEST rises. A request made less than 64 clocks (160 us) after INIT ends is held until then.
+
+The plates stay biased during a self-test, so a rail current adds its Hall voltage to the stimulus. The
+Hall voltage must stay within 0.09 mV of zero (6% of full scale) for the whole test, or a healthy channel
+can fail at -40 C.
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
