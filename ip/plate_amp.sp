@@ -33,8 +33,8 @@ xmkd VBC VBC KS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.493 as=0.493 pd
 xrk KS TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ 45 kohm, pair drain room
 
 * folding sources and output branches
-xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 158 uA, regular vth sets its drain room
-xmfn FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=1 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ 158 uA, regular vth sets its drain room
+xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 112 uA, regular vth sets its drain room
+xmfn FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 112 uA, regular vth sets its drain room
 xmpcp OP VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
 xmpcn ON VBP FN VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
 * the nmos cascodes take VCM as gate bias, which leaves the sinks about 0.2 V at ss_cold
@@ -50,7 +50,7 @@ xmspa FP OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xmspb FN OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
 xmsna FP ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
 xmsnb FN ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
-xmcr VDD VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ sum of the sense widths
+xmcr VDD VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=14.95 l=1 ad=4.3355 as=4.3355 pd=30.48 ps=30.48 $ with xmcrs, half the sense width
 
 * correction transconductor
 xmc1t FP H1T CA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
@@ -79,6 +79,17 @@ xmh1n ON CH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd
 xmh2p OP CH2 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 3 kohm at ss_cold
 xmh2n ON CH2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ under 3 kohm at ss_cold
 xmdb OUTP DB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only equalizes the load
+
+* common-mode trim
+* the fast loop above covers only +-10 uA, less than the mismatch of the folding sources against the
+* sinks. TRIM integrates a share of the reference current against a fixed pull-up and sets a
+* controlled share of the folding current, 95 uA at balance. the narrow reference side keeps the
+* pull-down with low outputs about three times the pull-up, so the trim cannot stall.
+xmcrs TRIM VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ about 1/24 of the reference current
+xmtu TRIM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.21 uA pull-up
+xmtp FP TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
+xmtn FN TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
+xmtc VDD TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=20 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 4 pF integrator, small while the trim is off
 
 * wire loads
 cwxp XP VSS 10f

@@ -4,39 +4,45 @@
 
 The plate amplifier is a fully differential folded-cascode OTA with capacitive feedback. Each input node takes Cin from the sense pair and Cf from the opposite output, with back-to-back PMOS pseudo-resistors across Cf. Cin is 283 units and Cf is 5 units of one 3 um x 3 um MIM capacitor (19.8 fF at nominal), so Cin/Cf is 56.6 and the ratio holds over the MIM corners. This centres the time-averaged chopped gain at 50 at tt, with the 6.8% deadband, the finite loop gain and the settling into the load included.
 
-The lvt input pair runs at about 125 uA per device in weak inversion and is cascoded, because its own drain resistance would otherwise set the folding node resistance. The folding sources are regular-Vth PMOS whose gate also biases the lvt output cascodes, so the difference of the two gate voltages gives the folding sources 0.36 V to 0.48 V of drain room over the corners. The NMOS output cascodes take VCM as their gate bias. The common-mode feedback uses four lvt sense devices, two on each output, and each output drives one device into each folding node, so the differential currents cancel. The correction transconductor is four lvt devices with 4 kOhm source resistors on one 36 uA tail, wired so that a positive vc pulls current from the folding node of OUTP and moves the OTA output negative.
+The lvt input pair runs at about 125 uA per device in weak inversion and is cascoded, because its own drain resistance would otherwise set the folding node resistance. Each folding node is fed by a fixed regular-Vth PMOS source of 112 uA, whose gate also biases the lvt output cascodes, so the difference of the two gate voltages gives the folding sources 0.36 V to 0.48 V of drain room over the corners. A second, controlled lvt PMOS source of about 47 uA per node belongs to the common-mode control. The NMOS output cascodes take VCM as their gate bias.
 
-INIT holds both input nodes at VCM through PMOS clamps whose well sits on VCM, driven by the block's own inverter, and clamps both OTA outputs to VCM through NMOS switches. The output chopper and the deadband short are lvt NMOS switches. VCM is half the supply and the gate drive is the full supply, so the complements CH1B, CH2B and DBB are not used.
+The common-mode control has two paths. The fast path uses four lvt sense devices, two on each output, and each output drives one device into each folding node, so the differential currents cancel. Their 20 uA tail gives it a range of only about 10 uA either way. The slow path integrates on the node TRIM, which drives the gates of the controlled sources and carries a 4 pF lvt MOS capacitor. A narrow device beside the reference device of the fast path pulls TRIM down with about 1/24 of the reference current, and a 0.21 uA PMOS pulls it up, so TRIM settles where the reference device carries 5 uA to 7 uA. The controlled sources can fall from 95 uA to zero, far more than the imbalance between the folding sources and the sinks that mismatch, the corners or a starved correction tail produce. The reference side is half as wide as the sense side, so that at balance it carries only a quarter of the tail. By the operating points, with the outputs low it then pulls TRIM down 2.7 to 3.9 times harder than the pull-up lifts it, and with the outputs high only the pull-up acts, so TRIM always moves the right way. The trim devices come last in the netlist, so the mismatch draws of the other devices stay as they were.
+
+The correction transconductor is four lvt devices with 4 kOhm source resistors on one 36 uA tail, wired so that a positive vc pulls current from the folding node of OUTP and moves the OTA output negative.
+
+INIT holds both input nodes at VCM through PMOS clamps whose well sits on VCM, driven by the block's own inverter, and shorts the two OTA outputs to each other through an NMOS switch. The output chopper and the deadband short are lvt NMOS switches. VCM is half the supply and the gate drive is the full supply, so the complements CH1B, CH2B and DBB are not used.
 
 | Quantity | Value |
 |---|---|
-| MOSFETs | 45 |
+| MOSFETs | 49 |
 | Input pair | nfet_01v8_lvt 200/0.25, 125 uA each, gm 2.9 mS at tt |
-| Folding sources | pfet_01v8 240/1, about 158 uA each |
+| Folding sources | pfet_01v8 170/1 at 112 uA and pfet_01v8_lvt 80/2 at 47 uA, each side |
 | Output branches | 10 uA, pfet_01v8_lvt 36/2 and nfet_01v8_lvt 20/0.5 cascodes |
 | Correction tail, CMFB tail | 36 uA, 20 uA |
+| Trim integrator | 0.21 uA pull-up, 4 pF, TRIM at 0.76 V to 1.27 V over the corners |
 | Supply current at tt | 0.339 mA from VDD, plus the 10 uA into IB |
 
 ## Results
 
-The block bench (bench/blocks/plate_amp_tb.sp) and the loop-gain deck (bench/blocks/plate_amp_stab.sp) were run at four corners. The deadband figures come from the same deck with DB high and CH1 low, where the outputs are unloaded.
+The block bench (bench/blocks/plate_amp_tb.sp) and the loop-gain deck (bench/blocks/plate_amp_stab.sp) were run at four corners with the current netlist. The deadband figures come from the same deck with DB high and CH1 low, where the outputs are unloaded. The output common mode is the operating point during INIT.
 
 | Figure | tt | ss_cold | ff_cold | ss_hot |
 |---|---|---|---|---|
-| Time-averaged chopped gain | 49.93 | 50.24 | 50.18 | 49.60 |
-| Supply current (mA) | 0.339 | 0.330 | 0.336 | 0.339 |
-| Time constant in the deadband (ns) | 10.4 | 11.0 | 8.1 | 11.4 |
-| Time constant into the 2 pF load (ns) | 58 | 52 | 49 | 67 |
-| Loop gain with 1 MOhm loads | 36.7 | 42.2 | 43.6 | 31.1 |
-| Differential phase margin (deg) | 94.4 | 97.3 | 93.9 | 95.5 |
-| Differential unity-gain frequency (MHz) | 2.84 | 3.27 | 3.38 | 2.45 |
-| Common-mode phase margin (deg) | 68.5 | 73.1 | 69.7 | 69.7 |
-| Common-mode unity-gain frequency (MHz) | 2.52 | 2.89 | 2.80 | 2.24 |
-| Differential phase margin in the deadband (deg) | 101.0 | 102.6 | 98.9 | 104.3 |
-| Common-mode phase margin in the deadband (deg) | 75.7 | 77.8 | 77.4 | 75.9 |
-| Input-referred correction for vc = +0.2 V (mV) | -6.9 | -6.1 | -6.5 | -7.1 |
+| Time-averaged chopped gain | 49.88 | 50.19 | 50.13 | 49.49 |
+| Supply current (mA) | 0.339 | 0.330 | 0.335 | 0.340 |
+| Time constant in the deadband (ns) | 10.5 | 11.1 | 8.2 | 11.5 |
+| Time constant into the 2 pF load (ns) | 58 | 52 | 50 | 68 |
+| Loop gain with 1 MOhm loads | 35.7 | 41.0 | 42.3 | 29.4 |
+| Differential phase margin (deg) | 94.4 | 97.6 | 93.9 | 95.6 |
+| Differential unity-gain frequency (MHz) | 2.80 | 3.24 | 3.30 | 2.39 |
+| Common-mode phase margin (deg) | 51.5 | 59.8 | 52.8 | 52.6 |
+| Common-mode unity-gain frequency (MHz) | 2.37 | 3.01 | 2.82 | 2.08 |
+| Differential phase margin in the deadband (deg) | 101.7 | 103.8 | 99.9 | 105.2 |
+| Common-mode phase margin in the deadband (deg) | 70.3 | 75.3 | 71.5 | 70.8 |
+| Input-referred correction for vc = +0.2 V (mV) | -6.9 | -6.0 | -6.6 | -7.1 |
+| Output common mode against VCM (mV) | +20 | -3 | +17 | +21 |
 
-The differential phase margin exceeds 90 degrees, because the 1 kOhm source resistance in series with Cin and the chopper switch resistance in series with the load both add phase lead near crossover. A DC sweep of the correction transconductor, with every hold node kept between 0.6 V and 1.2 V, gave a small-signal gm_c/gm_in of 0.033 to 0.040 over the four corners and at least 9.7 mV input-referred at |vc| = 0.5 V. The block bench takes about 5 CPU seconds for its 70 us run.
+The differential phase margin exceeds 90 degrees, because the 1 kOhm source resistance in series with Cin and the chopper switch resistance in series with the load both add phase lead near crossover. The slow trim path adds phase lag to the common-mode loop near its crossover, which lowered the loaded common-mode margin from about 69 degrees to between 51.5 and 59.8 degrees. A DC sweep of the correction transconductor, with every hold node kept between 0.6 V and 1.2 V, gave a small-signal gm_c/gm_in of 0.033 to 0.040 over the four corners and at least 9.7 mV input-referred at |vc| = 0.5 V. That sweep was made before the trim was added and was not repeated. The transconductor and its tail are unchanged, and the bench gives the same correction at +0.2 V as before at all four corners. The block bench takes about 5 CPU seconds for its 70 us run.
 
 ## Design failures
 
@@ -52,10 +58,22 @@ With the first correction sizing (24 uA tail, 9 kOhm degeneration) the block ben
 
 The first sizing that met the loop gain left the output common mode 64 mV and 78 mV above VCM at tt and ff_cold (scratch op deck), with the sense devices near the top of their range. The PMOS bias diode was widened to trim the folding current, which gives -12 mV to +36 mV over the four corners. An earlier sink at 16/2 carried 14 uA instead of 10 uA against the 8/1 reference diode, because its threshold differs with length, and was resized to 11/2.
 
+**One amplifier dead in the channel mismatch runs.** In the channel runs with mismatch (bench/channel.sp through the sign-off tool), amplifier A of tt_sample_1, ss_hot_sample_1 and ss_cold_sample_1 (seed 1) and amplifier B of tt_sample_2, ss_hot_sample_2 (seed 2) and tt_sample_3 (seed 3) never followed their plate, and the channel gain halved. Reruns of tt_sample_1 and tt_sample_2 with the inner nodes saved showed no lock-up of a feedback loop but a fast common-mode loop out of range. In the dead amplifier the sense devices carried the whole 20 uA tail (CMS at 0.94 V to 0.96 V against 0.35 V to 0.43 V in the live ones, reference device off), the folding sources sat in triode with the folding nodes up to 1.65 V, and the outputs stayed above 1.55 V from 3 us, during INIT, to the end. The folding current is set open loop by the 10 uA PMOS reference branch, and in both dead amplifiers its gate VBP was lower than in the live ones (0.6542 V and 0.6550 V against 0.6626 V and 0.6563 V, nominal 0.661 V). With a gm/I of 12 per volt in the folding sources, that alone gives them 20 uA to 25 uA more current, twice what the fast loop could take away. The amplifier then kept a gain of about 19 instead of 54 and the channel output carried a small fraction of its plate. The failure from an earlier netlist, with the output common mode falling to 0.12 V after the first transfer, is the same limit in the other direction. The correction tail came out of triode when the hold nodes rose and pulled more than the loop could give back. These failures only appear in the hsa compatibility mode that the sign-off runs use (`set ngbehavior=hsa` in .spiceinit). Without it the same seed gives other draws, and tt_sample_1 worked. The slow trim path described above fixes it. With the trim devices placed after all other devices, amplifier A of tt_sample_1 keeps its mismatch draws (VBP again 0.6542 V), and a 120 us copy of the run at tt now gives an output common mode of 0.90 V to 0.93 V and 70.4 mV mean on AP-AN with A's field of +1.5 mV. The spread of A's clock averages falls from 0.37 V before the ripple loop starts to 14 mV between 80 and 100 us and 7 mV after 100 us. In a copy of tt_sample_2, amplifier B with the new cell and its original draws (VBP 0.6550 V) sits at 0.92 V output common mode with TRIM at 1.14 V, and on the small correction voltages of this run its output moves at -2.2 times vc, as A does, against -0.7 in the failing run. There A kept the earlier cell, so that B's draws stayed the same, and B's plate has no field before 320 us, so its Hall response was not simulated.
+
+**The first trim stalled.** The first trim sizing pulled TRIM down with 1/80 of the reference current. In the block bench at tt the outputs sat at 7 mV with TRIM still at 1.07 V, and in a scratch deck of 12 mismatch instances at tt (seed 1) 10 of 12 were stuck the same way. The pull-up of 0.21 uA was as large as the largest possible pull-down, so TRIM could not fall. The share device was widened from 0.42 x 1.05 um to 1.05 x 1 um and the reference side narrowed, so that by the operating points the largest pull-down is now 2.7 to 3.9 times the pull-up at the four corners. An intermediate sizing with a full-width reference side had a ratio of only 1.37 at ss_cold by the same estimate, because the narrow device and the wide reference device differ in threshold at -40 C.
+
+**A pull-up of 1/8 um failed to run at ss_cold.** With a pfet_01v8 of 1 x 8 um as the pull-up, the block bench at ss_cold stopped with a fatal parameter check, because that size falls into a model bin (pshort_model.25, L from 8 um to 20 um, W from 1 um to 3 um) whose Pclm is negative at that corner. The pull-up is now 1 x 5.5 um, the bin of the bias block's 2 x 5.12 um device.
+
+**Recovery from forced states.** A scratch deck at tt with mismatch (seed 1, 16 instances with an intermediate trim sizing beside 12 of the earlier cell, INIT released at 5 us) put every new instance at 0.86 V to 0.92 V of output common mode, while one of 12 instances of the earlier cell stayed at 0.15 V and others reached 1.03 V. With all hold nodes at 0.6 V, 1.2 V, 0 V or 1.7 V the common mode stayed normal. Outputs forced to VDD recovered within 6 us and TRIM forced to VDD within 10 us. TRIM forced to 0 V, or outputs and folding nodes forced to 0 V, needed about 40 us, because the pull-up then charges the fully inverted capacitor alone. A hold pair set to vc = 1.2 V, far outside the design range, drove the OTA output to -0.88 V differential at 0.51 V common mode without a lock. The final sizing was not run in that deck.
+
 ## Open points
 
 The sense devices work in weak inversion, so a large differential output pulls the output common mode down. With 0.4 V of differential output in the block bench at tt (after the vc step) it fell by 165 mV. At full-scale signal with the offset removed it is estimated at about 20 mV.
 
 When INIT releases during a clock with Hall signal, that signal times the gain stays as an offset until the ripple loop removes it. The block bench releases INIT in a negative clock and shows 82 mV of OTA offset. Its gain figure averages whole chopper periods and is not affected.
+
+The loop gain with 1 MOhm loads is 29.4 at ss_hot, against a target of 30 (31.1 before the trim). The sense devices now carry more of the tail out of the folding nodes, and the controlled sources add drain conductance there. Longer controlled sources might recover it, which was not simulated. The common-mode margins between 51.5 and 59.8 degrees meet the 45 degree target but are lower than before.
+
+Amplifier B of tt_sample_2 was not run with its field (from 320 us) or with the new cell in both amplifiers, and the mismatch scratch deck did not include the final sizing. The copies of the channel runs are in build/plate_amp_fix.
 
 The loop-gain deck reaches the input nodes, outputs and folding nodes of the block by their internal names (xamp.xp, xamp.op, xamp.fp and their pairs), so a netlist that renames them needs the deck adapted. The offset of the OTA under mismatch was not simulated. A hand estimate from the kit's mismatch constants gives about 1.1 mV sigma, mostly from the input pair.
