@@ -1,18 +1,20 @@
 # Gain mismatch between the two paths
 
-The channel bench at tt without mismatch gave gain_a = 309.1 and gain_b = 300.7, a mismatch of 2.78% against a limit of 0.6%, although both paths are the same circuit (build/signoff/norspin.sim.channel/spec/channel/tt). Plate B's output moved by 0.9 mV when only plate A's field stepped, and B's own step was 1.3% smaller than A's. The cause lies in the ripple loop, and two changes to that block bring the mismatch to 0.14%. The runs named here are copies of the sign-off deck in build/gain_study/. Runs r01 to r03 have the plate steps 180 us earlier (A at 120 us, B at 140 us, both negative at 160 us), and the other channel runs keep the bench schedule.
+The channel bench at tt without mismatch gave gain_a = 309.1 and gain_b = 300.7, a mismatch of 2.78% against a limit of 0.6%, although both paths are the same circuit (build/signoff/norspin.sim.channel/spec/channel/tt). Plate B's output moved by 0.9 mV when only plate A's field stepped, and B's own step was 1.3% smaller than A's. The cause lies in the ripple loop, and two changes to that block bring the mismatch to 0.14%. The runs named here are copies of the sign-off deck in build/gain_study/. Runs r01 to r03 have the plate steps 180 us earlier (A at 120 us, B at 140 us, both negative at 160 us), and the other channel runs keep the bench schedule. All runs use the cells of the sign-off folder, so the plate amplifier in them is the version before its slow trim loop, and none was repeated with the trim loop.
+
+Neither change is in ip/ripple_loop.sp or ip/phase_driver.sp yet. Both were tried on copies of the cells only, and the row gain_mismatch stays in signoff/pending until they are built into the blocks and rerun over the mismatch samples. The root of the transfer pulse is in the phase driver, where a P2 that cannot pulse at the start of S2 is the cleaner fix than the filter tried here.
 
 ## Shared sampling pairs
 
 The four sampling pairs serve both amplifiers. After A's transfer the bus floats, so every pair is left holding A's mean output. When B is served next, each sampling phase P1S_k charges its pair from A's level to B's, and that charge of 1.41 pF times the difference is drawn through B's output. B's closed-loop output resistance is about 1/(gm beta), near 20 kOhm, so four such charges in one serve move B's mean by about 0.8 mV for 71 mV of difference. A suffers the mirror error during its own serve. The bench windows (290-300, 310-320 and 330-340 us) all fall in B's serve, so B's error shows up as A's field reaching B, and A's error is never measured. In the summed output the effect is a 50 kHz square wave of 1.3% of the difference between the two fields.
 
-The runs that showed it are these. In the sign-off run, B's output in the 310-320 window differs from the 290-300 window only in the 0.5 us that follow each of the four sampling starts of B's serve (311.25, 313.75, 316.25 and 318.75 us). Those bins hold 0.99 mV of the 0.94 mV mean shift, and the rest is 0.4 mV of chopper ripple of either sign. With HOLD forced high from 105 us (r02, tt), both held corrections stayed constant to within 1 uV, and B still moved by 1.03 mV, with a mismatch of 2.6%. The loop's correction is therefore not the path. VCM stayed constant to within 3 uV across the windows (r01, tt), and the summer's ratio of output to the sum of its inputs was the same in both windows.
+The runs that showed it are these. In the sign-off run, B's output in the 310-320 window differs from the 290-300 window mainly in the microsecond around each of the four sampling starts of B's serve (311.25, 313.75, 316.25 and 318.75 us). Those stretches hold 0.99 mV of the 0.94 mV mean shift, and the rest of the window, which carries 0.4 mV of chopper ripple of either sign, adds -0.05 mV. With HOLD forced high from 105 us (r02, tt), both held corrections stayed constant to within 2 uV, and B still moved by 1.03 mV, with a mismatch of 2.6%. The loop's correction is therefore not the path. VCM stayed constant to within 5 uV across the windows (r01, tt), and the summer's ratio of output to the sum of its inputs was the same in both windows.
 
-The fix gives each amplifier its own four pairs on its own bus. Both sets sample in every clock, so a set already holds its amplifier's present level when that amplifier is served, and each set transfers with its own hold pair. The select switches go away. With this change alone B did not move at all when A stepped (r03, tt), and the full bench gave gain_a = 305.02 and gain_b = 303.97, a mismatch of 0.35% (r04, tt). The shortened deck r03 read 1.15%, because at 120 us the loop is still removing the large correction left by the release with field, and the chopper ripple of A then differs between windows. Figures of this kind need the full schedule.
+The fix gives each amplifier its own four pairs on its own bus. Both sets sample in every clock, so a set already holds its amplifier's present level when that amplifier is served, and each set transfers with its own hold pair. The select switches go away. With this change alone B moved by less than 1 uV when A stepped (r03, tt), and the full bench gave gain_a = 305.02 and gain_b = 303.97, a mismatch of 0.35% (r04, tt). The shortened deck r03 read 1.15%, because at 120 us the loop is still removing the large correction left by the release with field, and the chopper ripple of A then differs between windows. Figures of this kind need the full schedule.
 
 ## Transfer pulse at the start of every S2 clock
 
-The phase driver makes P2 from the clock and S1, and S1 overlaps the next clock by 10 ns. P2 therefore goes high for 9.5 ns at the start of every S2 clock, and the hold gate of the served amplifier follows it (r06, tt, saved down to 1 ns). Each pulse is a short, mistimed transfer. It moved A's correction by 1.26 mV at 62.5 us in r06 and by 0.15 to 0.74 mV once per serve in r03. The served amplifier's ripple then changes state in the middle of its own serve, and the window means pick this up through the summer's lag. In r04 the summer output was 23 mV apart at the start and end of the 330-340 window, which with the 0.8 us pole accounts for 1.8 mV of the 1.9 mV difference left between the two steps.
+The phase driver makes P2 from the clock and S1, and S1 overlaps the next clock by 10 ns. P2 therefore goes high for 9.5 ns at the start of every S2 clock, and the hold gate of the served amplifier follows it (r06, tt, saved down to 1 ns). Each pulse is a short, mistimed transfer. It moved A's correction by 1.26 mV at 62.5 us in r06 and by 0.15 to 0.74 mV once per serve in r03. The served amplifier's ripple then changes state in the middle of its own serve, and the window means pick this up through the summer's lag. In r04 the summer output was 23 mV apart at the start and end of the 330-340 window, which with the 0.8 us pole accounts for 1.8 mV of the 1.9 mV difference left between the two steps. With the filter below, that difference is 7 mV in the 310-320 window and 6 mV in the 330-340 window, so it cancels between the steps (r07, tt).
 
 The hold gates now also wait for a copy of P2 delayed by 100 kOhm and 0.5 pF, so a pulse of 10 ns cannot open a hold pair, while the end of a transfer is unchanged. At ff_cold, where this delay is shortest, the copy reached only 0.40 V during the pulse, the hold gate stayed above 1.78 V and the correction did not move (r09, ff_cold, 66 us). The start of each transfer moves about 35 ns later at tt. The filter alone does not remove the mismatch (r08, tt, 2.96%), but it lowers the ripple floor.
 
@@ -24,13 +26,16 @@ The hold gates now also wait for a copy of P2 delayed by 100 kOhm and 0.5 pF, so
 | r04, tt | own pairs | 305.02 | 303.97 | 608.97 | 0.35 | 3.54 | 212 / 122 |
 | r08, tt | P2 filter | 309.36 | 300.35 | 609.68 | 2.96 | 1.79 | 36 / 0.9 |
 | r07, tt | own pairs and P2 filter | 304.56 | 305.00 | 609.54 | 0.14 | 1.86 | 45 / 29 |
-| r10, ss_hot | own pairs and P2 filter | SS_HOT_ROW |
-| r11, ss_cold | own pairs and P2 filter | SS_COLD_ROW |
+| r10, ss_hot | own pairs and P2 filter | 304.24 | 304.72 | 608.90 | 0.16 | 0.69 | 51 / 22 |
+| r11, ss_cold | own pairs and P2 filter | 305.24 | 305.87 | 611.10 | 0.21 | 1.23 | 318 / 249 |
+| r12, ss_cold | P2 filter | 309.46 | 301.78 | 611.22 | 2.51 | 1.00 | 266 / 210 |
 
 All figures come from bench/post/channel.py on the run folders. The closed ripple figures are without mismatch and only show the trend, since the ripple rows are judged on mismatch samples.
 
-The block grows from 93 to 109 MOSFETs, including its amplifier, and gains 11.3 pF of sampling capacitance and a 0.5 pF capacitor. The ports stay as they are, and SAB and SBB are no longer used inside the block. In transfer the integrator sees one set of four pairs, as before. In autozero it now sees one sampling pair of each set, and a copy of bench/blocks/ripple_loop_stab.sp with two pairs sampling gave 92.8 degrees at tt and 87.5 degrees at ss_cold (s01 and s02), against 84.1 and 74.4 degrees with one pair.
+The block grows from 93 to 109 MOSFETs, including its amplifier, and gains 11.3 pF of sampling capacitance and a 0.5 pF capacitor. The ports stay as they are, and SAB and SBB are no longer used inside the block. In transfer the integrator sees one set of four pairs, as before. In autozero it now sees one sampling pair of each set, and a copy of bench/blocks/ripple_loop_stab.sp with two pairs sampling gave 92.8 degrees at tt and 87.5 degrees at ss_cold (s01 and s02), against 84.1 and 74.4 degrees with one pair in the earlier runs under build/stability.
 
 ## Open points
 
-No mismatch sample and no ripple row was run with the changed block. Without mismatch B's closed ripple is 29 uV with its own pairs and 0.9 uV with the filter alone, and the cause of that difference was not found. In r07 the held corrections drift by 14 to 18 uV per serve while the amplifier outputs stay constant to within 2 uV, which was also not explained. The removal per serve was not rerun at any corner with the later transfer start. The two loop-gain decks rebuild the switch network by hand and still model the shared pairs. The P2 pulse itself is still produced by the phase driver, where it also opens the bus release and the autozero output switch for 10 ns, with no effect seen in these runs.
+No mismatch sample and no ripple row was run with the changed block. The held corrections drift slowly while the amplifier outputs stay constant. At ss_cold they drift by 0.10 to 0.16 mV per serve with or without the own pairs (r11, r12), and the closed ripple there is 210 to 320 uV without mismatch in both versions. At tt they drift by 14 to 60 uV per serve only with the own pairs (r04, r07), and B's closed ripple is then 29 uV against 0.9 uV with the filter alone. The cause was not found. One difference could explain the tt part. The own pairs' transfer switches open with the hold gate, one gate delay after P2 falls, so the bus switches on P2 and P2B have already reconnected the bus, while the shared pairs' transfer switches on P2B opened first. Driving the transfer switches from P2B into one node per set, with a switch on the set's hold gate from that node to each integrator input, would restore the order for 4 more MOSFETs. That version was not simulated.
+
+The removal per serve was not rerun at any corner with the later transfer start. The two loop-gain decks rebuild the switch network by hand and still model the shared pairs. The P2 pulse itself is still produced by the phase driver, where it also opens the bus release and the autozero output switch for 10 ns, with no effect seen in these runs.
