@@ -1,68 +1,68 @@
 .subckt bias VDD VSS EN IREF IPLATEA IPLATEB STIMSRCA STIMSNKA STIMSRCB STIMSNKB VCM READY IBA IBB IBS IBR
 
 * enable
-xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
 
 * reference, 10 uA in
 * 4/2: 0.2 V overdrive, long for output resistance
-xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, 0.2 V overdrive
+xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the reference off
+xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference
+xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference
 
 * pmos rails, unit 8.6/1 carries 10 uA at 0.2 V overdrive
-xdiode x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xdiodec vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xdiode x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiodec vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 * one fifth of a unit, so the cascode leaves 0.3 V across the mirror
-xcasc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98
-xvbpoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xvbpcoff vbpc EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ one fifth of a unit
+xvbpoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the rail off
+xvbpcoff vbpc EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the rail off
 
 * block bias, one unit each
-xiba yba vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibac IBA vbpc yba VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibb ybb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibbc IBB vbpc ybb VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibs ybs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibsc IBS vbpc ybs VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibr ybr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xibrc IBR vbpc ybr VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78
+xiba yba vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xibac IBA vbpc yba VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xibb ybb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xibbc IBB vbpc ybb VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xibs ybs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xibsc IBS vbpc ybs VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xibr ybr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xibrc IBR vbpc ybr VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 
 * plate sources, 50 units for 0.5 mA
-xplatea ypa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58
-xplateac IPLATEA vbpc ypa VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58
-xplateb ypb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58
-xplatebc IPLATEB vbpc ypb VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58
+xplatea ypa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 units
+xplateac IPLATEA vbpc ypa VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascodes
+xplateb ypb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 units
+xplatebc IPLATEB vbpc ypb VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascodes
 
 * stimulus sources, 1/1024 of the plate current
 * 2/5.12 rather than a narrow unit, whose width effect doubles the current
-xstimsrca STIMSRCA vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xstimsrcb STIMSRCB vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstimsrca STIMSRCA vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/1024 of the plate current
+xstimsrcb STIMSRCB vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/1024 of the plate current
 
 * stimulus sinks, weak inversion so they hold 0.14 V
 * 200/4 diode at 10 uA sits near threshold; each sink is 1/20.48 of it
-xstimref vbns vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
-xstimsnka STIMSNKA vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1
-xstimsnkb STIMSNKB vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1
-xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstimref vbns vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA
+xstimsnka STIMSNKA vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
+xstimsnkb STIMSNKB vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
+xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the sinks off
 
 * common mode, vdd/2 from 2 x 20 kohm with 5 pf to hold it
-xrtop VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=60
-xrbot VCM vcmb VSS sky130_fd_pr__res_high_po w=1 l=60
-xvcmon vcmb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrtop VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm
+xrbot VCM vcmb VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm
+xvcmon vcmb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few ohm against 20 kohm
+xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf
 
 * ready, 10 uA against 5 uA into 5 pf: about 1 us after the rails are up
-xrdysrc rdyc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78
-xrdysnk rdyc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrdyoff rdyc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcrdy rdyc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrdy1p rdyb rdyc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdy1n rdyb rdyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrdy2p READY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrdy2n READY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrdysrc rdyc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
+xrdysnk rdyc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a reference
+xrdyoff rdyc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay
+xcrdy rdyc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, about 1 us
+xrdy1p rdyb rdyc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xrdy1n rdyb rdyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xrdy2p READY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
+xrdy2n READY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
 
 * wire loads
 cwireplatea IPLATEA VSS 50f
