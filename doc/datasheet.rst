@@ -65,7 +65,8 @@ Self-test
 ---------
 
 A rising TEST freezes both corrections (HOLD) at the next falling CLK edge and routes 1/1024 of each
-plate's bias current to its active sense pair with the sign of a Hall signal. After eight spin periods the
+plate's bias current to its active sense pair with the sign of a Hall signal, which gives 0.26 mV at
+-40 C, 0.49 mV at 27 C and 0.67 mV at 80 C across the plate. After eight spin periods the
 comparator is strobed against THP-THN, the polarity is reversed, and after eight more spin periods it is
 strobed against the swapped threshold. PASS is set when both strobes pass and cleared when TEST falls.
 PASS is valid about 174 us after TEST rises. A request made less than 64 clocks (160 us) after INIT ends is held until then.
@@ -77,4 +78,9 @@ can fail at -40 C.
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+The figures measured so far, every one from the schematic at the four sign-off corners, are in the
+results table of the README together with the run that made them. The supply current is 2.0 mA
+including both plates' 1 mA. The residual offset stays below 11 uV and the ripple loop leaves its
+amplifier's ripple at least 34 dB below the loop-open level in every mismatch sample run so far. The gain
+mismatch between the two paths (0.3% to 9.7%) does not yet meet its 0.6% limit, and the delivered
+self-test stimulus is 20% to 25% above the levels stated above (0.60 mV input-referred at 27 C).

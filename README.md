@@ -23,7 +23,33 @@ norspin is a spinning-current Hall-plate readout channel for SKY130 that reports
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, in the whole-run sign-off of commit 73cd411 on a clean clone
+(`.ci/run`, mismatch samples with the tool's fixed seeds), unless the row says otherwise. Rows marked
+open stand in `signoff/pending` with their reasons.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| channel gain, 0 to +1.5 mV on both plates | 576 to 624 | 608.7 | 607.9 | 612.7 | 609.7 |
+| full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 609.4 | 608.0 | 612.4 | 610.1 |
+| residual offset, input-referred (uV) | below 40 | 3.4 | 0.04 | 1.6 | 3.0 |
+| residual offset over 8 mismatch samples (uV) | below 40 | 0.4 to 10.5 | | | |
+| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 40.8 to 60.9 | 40.9 to 48.8 | 34.6 to 55.6 | 37.2 to 64.6 |
+| gain mismatch over 8 mismatch samples (%), open | below 0.6 | 0.27 to 9.7 | | | |
+| supply current including both plates (mA) | below 3.6 | 2.02 | | | |
+| self-test, healthy channel passes | pass | pass | pass | pass | pass |
+| self-test, stimulus held off fails | fail | fail | fail | fail | fail |
+| stimulus delivered, input-referred (uV) | | 598 | 843 | 345 | 316 |
+| settling after enable / after a supply ramp (us) | below 25 | 2.5 / 12.5 | 2.5 / 15 | 5 / 17.5 | 2.5 / 12.5 |
+| phase margin, plate amplifier differential / common mode (deg) | at least 45 | 94.4 / 51.5 | 95.6 / 52.6 | 97.6 / 59.8 | 93.9 / 52.8 |
+| phase margin, summer differential / common mode (deg) | at least 45 | 79.3 / 70.8 | 81.4 / 73.8 | 82.3 / 74.3 | 76.7 / 67.1 |
+| phase margin, ripple-loop integrator (deg) | at least 45 | 64.1 | 65.8 | 56.4 | 61.9 |
+| input-referred noise at 200 kHz, an estimate from .noise (nV/rtHz) | below 20, stretch | 5.8 | 7.0 | 4.7 | 4.5 |
+
+The real-number model, the sequencer's own bench and its OpenROAD flow, the layout and the planted
+faults are not built yet, so their rows are open. One channel run (360 us) took 538 CPU-seconds at tt
+with 424 MOSFETs, against a budget of 6 CPU-minutes (`signoff sim` of the channel bench alone at tt,
+commit 86891f7, on a machine busy with other runs). The plate amplifier's trim loop has since added 10
+MOSFETs. A 50 us slice had taken 63 CPU-seconds before the benches were fixed. The whole `.ci/run` of commit 73cd411 took 63 minutes (3765 s) on 8 cores, against the 30 minutes that the plan aims at.
 
 ## Use
 

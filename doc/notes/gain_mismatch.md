@@ -39,3 +39,14 @@ The block grows from 93 to 109 MOSFETs, including its amplifier, and gains 11.3 
 No mismatch sample and no ripple row was run with the changed block. The held corrections drift slowly while the amplifier outputs stay constant. At ss_cold they drift by 0.10 to 0.16 mV per serve with or without the own pairs (r11, r12), and the closed ripple there is 210 to 320 uV without mismatch in both versions. At tt they drift by 14 to 60 uV per serve only with the own pairs (r04, r07), and B's closed ripple is then 29 uV against 0.9 uV with the filter alone. The cause was not found. One difference could explain the tt part. The own pairs' transfer switches open with the hold gate, one gate delay after P2 falls, so the bus switches on P2 and P2B have already reconnected the bus, while the shared pairs' transfer switches on P2B opened first. Driving the transfer switches from P2B into one node per set, with a switch on the set's hold gate from that node to each integrator input, would restore the order for 4 more MOSFETs. That version was not simulated.
 
 The removal per serve was not rerun at any corner with the later transfer start. The two loop-gain decks rebuild the switch network by hand and still model the shared pairs. The P2 pulse itself is still produced by the phase driver, where it also opens the bus release and the autozero output switch for 10 ns, with no effect seen in these runs.
+
+## Attempts
+
+| Attempt | Change | gain_mismatch at tt without mismatch | Run |
+|---|---|---|---|
+| 1 | first cut, shared sampling pairs | 2.78% (2.87% in the clean-clone run) | sign-off of the channel bench at tt, commit 86891f7, and the clean-clone run of commit 73cd411 |
+| 2 | own sampling pairs per amplifier, on a copy of the cells | 0.35% | r04 |
+| 3 | own pairs and the late copy of P2, on a copy of the cells | 0.14% (0.16% ss_hot, 0.21% ss_cold) | r07, r10, r11 |
+
+Attempts 2 and 3 were not built into the blocks and were not run over the mismatch samples, where the
+first cut reads 0.3% to 9.7% (clean-clone run of commit 73cd411).
