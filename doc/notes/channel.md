@@ -26,7 +26,7 @@ All 16 matrix switches are NMOS, because every plate terminal stays below 0.8 V.
 
 **Run time.** The XSPICE bridges make ngspice set trtol to 1 for the whole circuit. A 50 us slice of the channel at tt took 195 CPU-s with 20 ns steps and 155 CPU-s with a 100 ns step limit. Setting xtrtol to 7 restores the normal truncation control and the slice took 63 CPU-s (build/dev/opt runs of the channel deck cut to 50 us, tt). The channel has about 420 MOSFETs against a budget of 250.
 
-**One plate amplifier dead under mismatch.** In the first whole run with mismatch, one amplifier of the pair was stuck in six of the fourteen samples, with its outputs pinned near 1.6 V from power-up (sign-off run of commit 86891f7, channel bench, for example tt samples 1 and 2). The folding current is set open loop, and its mismatch against the sinks exceeded what the fast common-mode loop can steer. A slow trim loop on part of the folding sources now takes up that imbalance, and no sample of the clean-clone run of commit 73cd411 shows a dead amplifier. The details are in plate_amp.md.
+**One plate amplifier dead under mismatch.** In the first whole run with mismatch, an amplifier was stuck in eight of the fourteen samples, with its outputs pinned near 1.6 V from power-up (sign-off run of commit 86891f7, channel bench, for example tt samples 1 and 2). The folding current is set open loop, and its mismatch against the sinks exceeded what the fast common-mode loop can steer. A slow trim loop on part of the folding sources now takes up that imbalance, and no sample of the clean-clone run of commit 73cd411 shows a dead amplifier. The details are in plate_amp.md.
 
 **Operating point out of range.** While EN is low the summer is unbiased, and the operating point search at ss_hot drove the voltage coefficient of a res_xhigh_po feedback resistor out of range. ngspice reported an error, so the self-test at ss_hot and one channel sample gave no value (sign-off run of commit 86891f7). The whole-channel benches now give the summing nodes a nodeset at VDD/2, and the clean-clone run of commit 73cd411 has no such error.
 
