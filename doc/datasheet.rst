@@ -83,4 +83,4 @@ results table of the README together with the run that made them. The supply cur
 including both plates' 1 mA. The residual offset stays below 11 uV and the ripple loop leaves its
 amplifier's ripple at least 34 dB below the loop-open level in every mismatch sample run so far. The gain
 mismatch between the two paths (0.3% to 9.7%) does not yet meet its 0.6% limit, and the delivered
-self-test stimulus is 20% to 25% above the levels stated above (0.60 mV input-referred at 27 C).
+self-test stimulus is 22% to 33% above the levels stated above (0.60 mV input-referred at 27 C).
