@@ -33,7 +33,7 @@ open stand in `signoff/pending` with their reasons.
 | full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 609.4 | 608.0 | 612.4 | 610.1 |
 | residual offset, input-referred (uV) | below 40 | 3.4 | 0.04 | 1.6 | 3.0 |
 | residual offset over 8 mismatch samples (uV) | below 40 | 0.4 to 10.5 | | | |
-| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 40.8 to 60.9 | 40.9 to 48.8 | 34.6 to 55.6 | 37.2 to 64.6 |
+| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 35.5 to 60.9 | 40.9 to 48.8 | 34.6 to 55.6 | 37.2 to 64.6 |
 | gain mismatch over 8 mismatch samples (%), open | below 0.6 | 0.27 to 9.7 | | | |
 | supply current including both plates (mA) | below 3.6 | 2.02 | | | |
 | self-test, healthy channel passes | pass | pass | pass | pass | pass |
@@ -50,6 +50,12 @@ faults are not built yet, so their rows are open. One channel run (360 us) took 
 with 424 MOSFETs, against a budget of 6 CPU-minutes (`signoff sim` of the channel bench alone at tt,
 commit 86891f7, on a machine busy with other runs). The plate amplifier's trim loop has since added 10
 MOSFETs. A 50 us slice had taken 63 CPU-seconds before the benches were fixed. The whole `.ci/run` of commit 73cd411 took 63 minutes (3765 s) on 8 cores, against the 30 minutes that the plan aims at.
+
+![channel output at tt](doc/plots/channel_output.png)
+
+![plate amplifier A output with the loop open and closed](doc/plots/ripple_a.png)
+
+Both plots are drawn by `doc/plots/channel_plots.py` from the tt channel run of the same sign-off.
 
 ## Use
 
