@@ -56,7 +56,9 @@ Operation
 
 After EN rises and the bias block reports READY, the sequencer holds the amplifier input nodes at VDD/2
 for eight clocks (INIT). The ripple-reduction loop then serves each amplifier once every 20 us and removes
-about 60% of its offset ripple at each serve. The output is valid from about 100 us after EN.
+about 60% of its offset ripple at each serve. In the channel bench at tt, which enables with full-scale
+field on plate A, the ripple left by that release was gone about 100 us after EN (clean-clone run of
+commit 73cd411).
 
 The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
 on both plates (+-0.9 V at the output).
