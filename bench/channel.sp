@@ -13,8 +13,8 @@ vvdd vdd 0 {vdd}
 ven en_i 0 pwl(0 0 2n {vdd})
 ren en_i en 1k
 
-* plate a enabled with full-scale field, then the steps
-vhalla ha 0 pwl(0 1.5m 100u 1.5m 100.01u 0 300u 0 300.01u 1.5m 340u 1.5m 340.01u -1.5m)
+* both plates enabled at zero field, so each loop-open level is its own amplifier's offset term
+vhalla ha 0 pwl(0 0 300u 0 300.01u 1.5m 340u 1.5m 340.01u -1.5m)
 vhallb hb 0 pwl(0 0 320u 0 320.01u 1.5m 340u 1.5m 340.01u -1.5m)
 
 * loop held open until 60 us, no self-test

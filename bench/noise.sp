@@ -36,6 +36,9 @@ vhall h 0 dc 0 ac 1
 xplatea pa1 pa2 pa3 pa4 h 0 hall_plate
 xplateb pb1 pb2 pb3 pb4 h 0 hall_plate
 
+* circuit temperature, read back for the summer's resistor noise
+btemperature temperature 0 v=temper
+
 xdut vdd 0 en iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 clk s1 s2 s3 s4 c1 c2 sela selb thp thn outp outn
 + ready init hold stim pol strobe cmp norspin
 coutp outp 0 2p
@@ -43,9 +46,28 @@ coutn outn 0 2p
 
 .control
 set num_threads=1
-* the chopper moves the signal band to 200 khz, so the density there is the estimate
-noise v(outp,outn) vhall lin 1 200k 200k
-let vn_nv = inoise_spectrum * 1e9
-print vn_nv
+
+* summer resistors from their own operating point
+* the kit gives res_xhigh_po a body whose value depends on node voltages, which ngspice leaves
+* noiseless, so their 4kTR is added here from each resistor's value, read as voltage over current.
+op
+let kelvin = v(temperature) + 273.15
+let rap = (v(xdut.ap) - v(xdut.xsum.sump)) / @r.xdut.xsum.xrap.rend1[i]
+let rbp = (v(xdut.bp) - v(xdut.xsum.sump)) / @r.xdut.xsum.xrbp.rend1[i]
+let ran = (v(xdut.an) - v(xdut.xsum.sumn)) / @r.xdut.xsum.xran.rend1[i]
+let rbn = (v(xdut.bn) - v(xdut.xsum.sumn)) / @r.xdut.xsum.xrbn.rend1[i]
+let rfp = (v(xdut.xsum.fbn) - v(xdut.xsum.sump)) / @r.xdut.xsum.xrfp.rend1[i]
+let rfn = (v(xdut.xsum.fbp) - v(xdut.xsum.sumn)) / @r.xdut.xsum.xrfn.rend1[i]
+let resistor_v2 = 4 * 1.380649e-23 * kelvin * (rfp * rfp * (1 / rap + 1 / rbp) + rfp + rfn * rfn * (1 / ran + 1 / rbn) + rfn)
+print rap rbp ran rbn rfp rfn
+
+* the chopper moves the signal band to 200 khz, so the density there is the estimate. the summer
+* works after the output chopper, at baseband, so its resistors are referred through the 1 khz gain.
+noise v(outp,outn) vhall lin 2 1k 200k
+let baseband_gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
+let vn_simulated_nv = noise1.inoise_spectrum[1] * 1e9
+let vn_summer_resistors_nv = sqrt(op1.resistor_v2) / baseband_gain * 1e9
+let vn_nv = sqrt(vn_simulated_nv * vn_simulated_nv + vn_summer_resistors_nv * vn_summer_resistors_nv)
+print baseband_gain vn_simulated_nv vn_summer_resistors_nv vn_nv
 .endc
 .end

@@ -14,8 +14,9 @@ norspin start-up, a 10 us supply ramp with enable high, then enable alone
 vvdd vdd 0 pwl(0 0 10u {vdd})
 ven en_i 0 pwl(0 0 10u {vdd} 60u {vdd} 60.002u 0 80u 0 80.002u {vdd})
 ren en_i en 1k
-vhalla ha 0 0
-vhallb hb 0 0
+* full-scale field on both plates, so the loop must remove a release with field
+vhalla ha 0 1.5m
+vhallb hb 0 1.5m
 vtest test 0 0
 vholdforce hold_force_a 0 0
 vstimallow stim_allow_a 0 {vdd}
@@ -28,7 +29,7 @@ vstimallow stim_allow_a 0 {vdd}
 set num_threads=1
 * the bridges would force trtol to 1 for every device, which triples the run time
 set xtrtol=7
-tran 20n 130u 0 100n
+tran 20n 155u 0 100n
 let supply = v(vdd)
 let ready = v(ready)
 let init = v(init)
@@ -40,9 +41,11 @@ let in_a = (v(xdut.xampa.xp) + v(xdut.xampa.xn)) / 2
 let in_b = (v(xdut.xampb.xp) + v(xdut.xampb.xn)) / 2
 let ipa = (abs(i(vpa1)) + abs(i(vpa2)) + abs(i(vpa3)) + abs(i(vpa4))) / 2
 let ipb = (abs(i(vpb1)) + abs(i(vpb2)) + abs(i(vpb3)) + abs(i(vpb4))) / 2
-linearize supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb
+let va = v(xdut.ap) - v(xdut.an)
+let vb = v(xdut.bp) - v(xdut.bn)
+linearize supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb va vb
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb
+wrdata startup.dat supply ready init vcm cm_a cm_b cm_out in_a in_b ipa ipb va vb
 .endc
 .end

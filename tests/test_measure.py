@@ -67,7 +67,7 @@ def test_minimum_picks_lowest_in_window():
 
 def synthetic_channel(gain_a, gain_b, offset, current_a=0.5e-3, current_b=0.5e-3):
     time = grid(360e-6)
-    hall_a = np.select([time < 100.01e-6, time < 300.01e-6, time < 340.01e-6], [1.5e-3, 0.0, 1.5e-3], -1.5e-3)
+    hall_a = np.select([time < 300.01e-6, time < 340.01e-6], [0.0, 1.5e-3], -1.5e-3)
     hall_b = np.select([time < 320.01e-6, time < 340.01e-6], [0.0, 1.5e-3], -1.5e-3)
     ipa = np.full_like(time, current_a)
     ipb = np.full_like(time, current_b)
@@ -94,6 +94,53 @@ def test_channel_gains_offset_and_ripple():
     assert result["idd_ma"] == pytest.approx(2.5, rel=1e-6)
     assert result["ripple_a_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
     assert result["ripple_b_db"] == pytest.approx(20 * math.log10(50), abs=0.05)
+
+
+def flipping_tone(time, amplitude, frequency, period):
+    """A square tone whose sign flips every period, as the ripple does between serve periods."""
+    sign = np.where(np.floor(time / period + 1e-9) % 2 == 0, 1.0, -1.0)
+    return sign * square(time, amplitude, frequency)
+
+
+def test_largest_tone_sees_a_tone_that_flips_every_window():
+    time = grid(100e-6)
+    value = flipping_tone(time, 1e-3, 200e3, 10e-6)
+    assert measure.tone(time, value, 200e3, 40e-6, 80e-6) < 1e-5
+    assert measure.largest_tone(time, value, 200e3, 40e-6, 90e-6, 10e-6) == pytest.approx(
+        4 / math.pi * 1e-3, rel=0.01)
+
+
+def test_largest_tone_picks_the_largest_window_in_either_order():
+    time = grid(60e-6)
+    rising = square(time, 1e-3, 200e3) * np.where(time < 30e-6, 1.0, 3.0)
+    falling = square(time, 1e-3, 200e3) * np.where(time < 30e-6, 3.0, 1.0)
+    for value in (rising, falling):
+        assert measure.largest_tone(time, value, 200e3, 10e-6, 50e-6, 10e-6) == pytest.approx(
+            4 / math.pi * 3e-3, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_tone(time, rising, 200e3, 10e-6, 45e-6, 10e-6)
+
+
+def test_farthest_from_nominal_either_order():
+    assert measure.farthest([0.49, 0.52], 0.5) == 0.52
+    assert measure.farthest([0.52, 0.49], 0.5) == 0.52
+    assert measure.farthest([0.47, 0.51], 0.5) == 0.47
+    with pytest.raises(measure.MeasureError):
+        measure.farthest([], 0.5)
+
+
+def test_channel_ripple_is_the_worst_window_and_plate_current_the_worst_plate():
+    data = synthetic_channel(300.0, 300.0, 0.0, current_a=0.51e-3, current_b=0.47e-3)
+    time = data["time"]
+    settled = time >= 60e-6
+    data["va"] = square(time, 50e-3, 200e3) * (time < 60e-6) + flipping_tone(time, 2e-3, 200e3, 10e-6) * settled
+    result = channel.figures(data)
+    assert result["ripple_a_closed_uv"] == pytest.approx(4 / math.pi * 2e3, rel=0.01)
+    assert result["ripple_a_db"] == pytest.approx(20 * math.log10(25), abs=0.05)
+    assert result["plate_ma"] == pytest.approx(0.47, rel=1e-6)
+    swapped = channel.figures(synthetic_channel(300.0, 300.0, 0.0, current_a=0.47e-3, current_b=0.51e-3))
+    assert swapped["plate_ma"] == pytest.approx(0.47, rel=1e-6)
+    assert swapped["plate_a_ma"] == pytest.approx(0.47, rel=1e-6)
 
 
 def test_channel_swapped_paths():

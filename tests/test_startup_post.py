@@ -12,7 +12,7 @@ VDD = 1.8
 
 
 def record(enable_settle=10e-6, ramp_settle=20e-6, cm_late=0.0):
-    time = np.arange(0, 130e-6 + 1e-9, 20e-9)
+    time = np.arange(0, 155e-6 + 1e-9, 20e-9)
     data = {"time": time}
     vcm = np.full_like(time, 0.9)
     current = np.full_like(time, 0.5e-3)
@@ -28,6 +28,12 @@ def record(enable_settle=10e-6, ramp_settle=20e-6, cm_late=0.0):
     cm[(time >= startup.ENABLE) & (time < startup.ENABLE + cm_late)] += 0.05
     data.update(supply=np.full_like(time, VDD), ready=ready, init=init, vcm=vcm, cm_a=cm, cm_b=vcm.copy(),
                 cm_out=vcm.copy(), in_a=vcm.copy(), in_b=vcm.copy(), ipa=current, ipb=current.copy())
+    # ripple from the release with field: 20 mV until 35 us after INIT falls, then 2 mV on a, 0.5 mV on b
+    release = startup.ENABLE + 21.25e-6
+    chop = np.sign(np.sin(2 * np.pi * 200e3 * time + 1e-9))
+    late = time >= release + 35e-6
+    data["va"] = chop * np.where(late, 2e-3, 20e-3)
+    data["vb"] = chop * np.where(late, 0.5e-3, 20e-3)
     return data
 
 
@@ -50,6 +56,19 @@ def test_init_release_and_input_level():
     result = startup.figures(record(), VDD)
     assert result["init_release_enable_us"] == pytest.approx(21.25, abs=0.05)
     assert result["input_cm_a_enable_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+def test_ripple_left_after_release():
+    result = startup.figures(record(), VDD)
+    assert result["ripple_a_left_uv"] == pytest.approx(4 / np.pi * 2e3, rel=0.02)
+    assert result["ripple_b_left_uv"] == pytest.approx(4 / np.pi * 0.5e3, rel=0.02)
+
+
+def test_missing_ripple_column_fails(tmp_path):
+    data = record()
+    del data["vb"]
+    with pytest.raises(KeyError):
+        startup.figures(data, VDD)
 
 
 def test_unsettled_segment_fails():

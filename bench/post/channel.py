@@ -12,6 +12,7 @@ CHOPPER = 200e3
 # windows, seconds
 OPEN_LOOP = (40e-6, 60e-6)
 SETTLED = (250e-6, 300e-6)
+RIPPLE_WINDOW = 10e-6
 SPIN_PERIOD = (250e-6, 260e-6)
 ZERO = (290e-6, 300e-6)
 A_ONLY = (310e-6, 320e-6)
@@ -51,12 +52,16 @@ def figures(data):
         "gain_mismatch_pct": measure.mismatch_pct(gain_a, gain_b),
         "offset_uv": abs(offset) * 1e6,
         "idd_ma": measure.mean(time, data["idd"], *SETTLED) * 1e3,
+        "plate_a_ma": measure.mean(time, data["ipa"], *SETTLED) * 1e3,
+        "plate_b_ma": measure.mean(time, data["ipb"], *SETTLED) * 1e3,
         "plate_min_ma": min(measure.minimum(time, data["ipa"], *SPIN_PERIOD),
                             measure.minimum(time, data["ipb"], *SPIN_PERIOD)) * 1e3,
     }
+    result["plate_ma"] = measure.farthest([result["plate_a_ma"], result["plate_b_ma"]], NOMINAL_CURRENT * 1e3)
     for plate in ("a", "b"):
         opened = measure.tone(time, data[f"v{plate}"], CHOPPER, *OPEN_LOOP)
-        closed = measure.tone(time, data[f"v{plate}"], CHOPPER, *SETTLED)
+        # the ripple's phase alternates between serve periods, so a 50 us figure would average it away
+        closed = measure.largest_tone(time, data[f"v{plate}"], CHOPPER, *SETTLED, RIPPLE_WINDOW)
         result[f"ripple_{plate}_open_mv"] = opened * 1e3
         result[f"ripple_{plate}_closed_uv"] = closed * 1e6
         result[f"ripple_{plate}_db"] = measure.ratio_db(opened, closed)

@@ -74,6 +74,22 @@ def tone(time, value, frequency, start, stop):
     return float(math.hypot(in_phase, quadrature))
 
 
+def largest_tone(time, value, frequency, start, stop, window):
+    """Largest peak amplitude at frequency among the consecutive windows that tile [start, stop]."""
+    count = (stop - start) / window
+    if abs(count - round(count)) > 1e-6 or round(count) < 1:
+        raise MeasureError(f"{start} to {stop} is not a whole number of {window} s windows")
+    edges = start + window * np.arange(round(count))
+    return max(tone(time, value, frequency, edge, edge + window) for edge in edges)
+
+
+def farthest(values, nominal):
+    """The value farthest from nominal."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=lambda value: abs(value - nominal))
+
+
 def ratio_db(before, after):
     """How far after lies below before, in dB."""
     if before <= 0 or after <= 0:

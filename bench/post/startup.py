@@ -14,6 +14,9 @@ ENABLE = 80e-6
 SEGMENTS = {"ramp": (RAMP, 60e-6), "enable": (ENABLE, 130e-6)}
 TOLERANCE = {"vcm": 0.01, "ipa": 0.01, "ipb": 0.01}
 COMMON_MODE_V = 0.010
+CHOPPER = 200e3
+RIPPLE_DELAY = 40e-6
+RIPPLE_WINDOW = 10e-6
 
 
 def clock_means(time, value, start, stop):
@@ -63,10 +66,16 @@ def figures(data, vdd):
         result[f"init_release_{name}_us"] = (release - start) * 1e6
         for plate in ("a", "b"):
             result[f"input_cm_{plate}_{name}_v"] = float(np.interp(release, data["time"], data[f"in_{plate}"]))
+    # ripple still left from the release with full-scale field
+    release = init_release(data, *SEGMENTS["enable"], vdd)
+    start = release + RIPPLE_DELAY
+    for plate in ("a", "b"):
+        left = measure.tone(data["time"], data[f"v{plate}"], CHOPPER, start, start + RIPPLE_WINDOW)
+        result[f"ripple_{plate}_left_uv"] = left * 1e6
     return result
 
 
-COLUMNS = ["supply", "ready", "init", "vcm", "cm_a", "cm_b", "cm_out", "in_a", "in_b", "ipa", "ipb"]
+COLUMNS = ["supply", "ready", "init", "vcm", "cm_a", "cm_b", "cm_out", "in_a", "in_b", "ipa", "ipb", "va", "vb"]
 
 if __name__ == "__main__":
     sys.exit(measure.report("startup", "startup.dat", COLUMNS, lambda data: figures(data, measure.supply(sys.argv)), sys.argv))
