@@ -24,8 +24,10 @@ bench: rtl
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: rtl
-	signoff run $(CONFIG)
+	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: setup test signoff
 

@@ -1,12 +1,12 @@
 .subckt plate_amp INP INN OUTP OUTN H1T H1B H2T H2B VCM IB INIT CH1 CH1B CH2 CH2B DB DBB VDD VSS
 
 * input and feedback capacitors
-* both arrays use one 3 um x 3 um unit (19.8 fF), so their ratio holds over the MIM edge corners.
-* copies made with m= share one mismatch draw, and mult= scales that draw to the area of the array.
-xcinp INP XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283
-xcinn INN XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283
-xcfp ON XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5
-xcfn OP XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5
+* Both arrays use one 3 um x 3 um unit (19.8 fF), so their ratio holds over the MIM edge corners.
+* Copies made with m= share one mismatch draw, and mult= scales that draw to the area of the array.
+xcinp INP XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283 $ 5.6 pf, ratio 56.6 to cf centres the channel gain
+xcinn INN XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=283 mult=283 $ 5.6 pf, ratio 56.6 to cf centres the channel gain
+xcfp ON XP sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5 $ five units, so the ratio steps by 0.35% per cin unit
+xcfn OP XN sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=5 mult=5 $ five units, so the ratio steps by 0.35% per cin unit
 
 * pseudo-resistors across cf
 xpra XP XP PRP PRP sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size
