@@ -429,8 +429,10 @@ for x in n_ring:
 # capacitor arrays
 PITCH = 4.6
 SIDE = 19
-FEEDBACK = [(8, 8), (4, 5), (12, 11), (5, 12), (11, 4)]
-SPARE = (9, 8)
+FEEDBACK = [(8, 8), (3, 0), (13, 0), (3, 16), (13, 16)]
+SPARE = (9, 9)
+SHIELD = 1.64
+PAD = 1.64
 
 
 def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
@@ -454,7 +456,7 @@ def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
         cx, cy = centre(i, j)
         box("capm", cx - 1.5, cy - 1.5, cx + 1.5, cy + 1.5)
         cuts("via3", cx - 0.85, cy - 0.85, cx + 0.85, cy + 0.85, 0.2, 0.3)
-        box("m4", cx - 1.5, cy - 1.5, cx + 1.5, cy + 1.5)
+        box("m4", cx - PAD, cy - PAD, cx + PAD, cy + PAD)
 
     # bottom plates
     first_x, first_y = centre(0, 0)
@@ -484,7 +486,7 @@ def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
 
     # spare unit inside the array: both plates on the input node
     cx, cy = centre(SPARE[0] + 1, SPARE[1] + 1)
-    box("m4", cx - 0.5, cy - 2.6, cx + 0.5, cy - 1.4)
+    box("m4", cx - 0.5, cy - 2.5, cx + 0.5, cy - 1.4)
     box("via3", cx - 0.1, cy - 2.4, cx + 0.1, cy - 2.2)
 
     # input plates joined along the rows
@@ -496,28 +498,35 @@ def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
                 cx, cy = centre(i, j)
                 box("m4", cx + 1.4, cy - 0.5, cx + PITCH - 1.4, cy + 0.5)
 
-    # feedback units rise on metal 5, over input plates that shield them from the node
+    # feedback units leave on metal 5 along their column towards the nearer edge, over input
+    # plates widened to shield them from the node. each feedback unit carries the same stubs
+    # as an input unit, so that both see the same wiring over their bottom plate.
     columns = []
+    top_bus = centre(0, SIDE - 1)[1] + 1.5 + 2.0
+    bottom_bus = centre(0, 0)[1] - 1.5 - 3.6
     for c, r in FEEDBACK:
         i, j = c + 1, r + 1
         cx, cy = centre(i, j)
         box("via4", cx - 0.4, cy - 0.4, cx + 0.4, cy + 0.4)
-        columns.append(cx)
-        for k in range(j, SIDE - 1):
-            assert kind[i, k + 1] in ("in", "ring")
-            upper_bottom = centre(i, k + 1)[1] - 1.5
+        for side in (-1, 1):
+            box("m4", cx + side * 1.4, cy - 0.5, cx + side * 2.05, cy + 0.5)
+            box("m4", cx + side * 2.45, cy - 0.5, cx + side * 3.2, cy + 0.5)
+        step = 1 if j > SIDE // 2 else -1
+        rows = range(j, SIDE - 1) if step > 0 else range(j, 0, -1)
+        for k in rows:
+            assert kind[i, k + step] in ("in", "ring")
+            near = centre(i, k + step)[1] - step * 1.5
             if kind[i, k] == "fb":
-                box("m4", cx - 1.2, cy + 1.8, cx + 1.2, upper_bottom + 0.1)
+                box("m4", cx - SHIELD, cy + step * (PAD + 0.4), cx + SHIELD, near + step * 0.1)
             else:
-                box("m4", cx - 1.2, upper_bottom - 1.7, cx + 1.2, upper_bottom + 0.1)
-                links.append(((i, k), (i, k + 1)))
-    bus = centre(0, SIDE - 1)[1] + 1.5 + 2.0
-    for cx in columns:
-        box("m5", cx - 0.8, centre(0, 0)[1], cx + 0.8, bus + 1.6)
-    for c, r in FEEDBACK:
-        cx, cy = centre(c + 1, r + 1)
-        box("m5", cx - 0.8, cy - 1.11, cx + 0.8, cy + 1.11)
-    label("m5", columns[0], bus + 0.8, feedback_net)
+                box("m4", cx - SHIELD, near - step * 1.7, cx + SHIELD, near + step * 0.1)
+                links.append(((i, k), (i, k + step)))
+            ny = centre(i, k + step)[1]
+            box("m4", cx - SHIELD, ny - 1.5, cx + SHIELD, ny + 1.5)
+        bus = top_bus if step > 0 else bottom_bus
+        columns.append((cx, bus))
+        box("m5", cx - 0.8, cy - step * 1.11, cx + 0.8, bus + (1.6 if step > 0 else 0))
+    label("m5", columns[0][0], columns[0][1] + 0.8, feedback_net)
 
     # check that every input plate reaches the ring
     parent = {key: key for key, what in kind.items() if what in ("in", "ring")}
@@ -531,14 +540,25 @@ def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
         parent[find(a)] = find(b)
     for key in ring_units:
         parent[find(key)] = find(ring_units[0])
+
+    # a row cut twice by feedback units joins the ring across the gap next to it
+    for key in sorted(parent):
+        i, j = key
+        if find(key) != find(ring_units[0]) and j in (1, SIDE - 2):
+            outer = (i, 0) if j == 1 else (i, SIDE - 1)
+            cx, cy = centre(i, j)
+            oy = centre(*outer)[1]
+            box("m4", cx - 0.5, min(cy, oy) + 1.4, cx + 0.5, max(cy, oy) - 1.4)
+            parent[find(key)] = find(ring_units[0])
     loose = [key for key in parent if find(key) != find(ring_units[0])]
     if loose:
         sys.exit("input plates not joined: %s" % loose)
 
-    # metal 5 bus to the drop beside the channel
-    low, high = min(columns + [drop_x]), max(columns + [drop_x])
-    box("m5", low - 0.8, bus, high + 0.8, bus + 1.6)
-    box("m5", drop_x - 0.8, drop_y - 0.8, drop_x + 0.8, bus + 1.6)
+    # metal 5 buses to the drop beside the channel
+    for bus in (top_bus, bottom_bus):
+        xs = [x for x, y in columns if y == bus] + [drop_x]
+        box("m5", min(xs) - 0.8, bus, max(xs) + 0.8, bus + 1.6)
+    box("m5", drop_x - 0.8, bottom_bus, drop_x + 0.8, top_bus + 1.6)
     box("via4", drop_x - 0.4, drop_y - 0.4, drop_x + 0.4, drop_y + 0.4)
     box("m4", drop_x - 0.6, drop_y - 0.6, drop_x + 0.6, drop_y + 0.6)
     cuts("via3", drop_x - 0.35, drop_y - 0.35, drop_x + 0.35, drop_y + 0.35, 0.2, 0.2)
