@@ -1,8 +1,9 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl channel bench test signoff check clean
+.PHONY: all setup rtl layout channel bench test signoff check clean
 
 all: rtl
 
@@ -14,6 +15,10 @@ rtl: build/norspin_seq.vvp
 build/norspin_seq.vvp: rtl/norspin_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# the script takes seconds, so the layout is always redrawn
+layout:
+	$(KLAYOUT_PYTHON) layout/plate_amp.py build/layout/plate_amp.gds
 
 channel: setup rtl
 	signoff sim $(CONFIG) channel --corner $(CORNER)
