@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -80,9 +79,6 @@ class Row:
         self.x = 0.0
         self.devices = []
         self.body_taps = []
-
-    def sign(self):
-        return 1 if self.polarity == "n" else -1
 
     def y(self, local):
         # local y grows from the diffusion edge away from the channel
@@ -187,6 +183,7 @@ def body_tap(row):
 def gap(row, space):
     row.x += space
 
+
 def implants(row, base, tap_implant):
     # device implants and lvt marks over each run of neighbouring transistors
     runs = []
@@ -213,7 +210,7 @@ def implants(row, base, tap_implant):
         box("lvtn", x1 - 0.18, row.y(-0.18), x2 + 0.18, row.y(height + 0.18))
 
 
-def ring(row, x1, x2, depth, implant, net):
+def ring(row, x1, x2, depth, implant):
     # tap ring around a row; the side facing the channel carries li only, so that the
     # terminal straps cross it on metal 1
     inner = [(x1, -1.31, x1 + 0.41, depth + 1.31), (x2 - 0.41, -1.31, x2, depth + 1.31),
@@ -313,7 +310,7 @@ gap(nrow, 1.2)
 N_END = nrow.x
 N_DEPTH = max(device[3] for device in nrow.devices)
 implants(nrow, "nsdm", "psdm")
-n_ring = ring(nrow, N_START - 1.4, N_END + 1.0, N_DEPTH, "psdm", "VSS")
+n_ring = ring(nrow, N_START - 1.4, N_END + 1.0, N_DEPTH, "psdm")
 
 
 def draw_body_taps(row, depth, implant):
@@ -393,7 +390,7 @@ tap_column(prow, "PRN", 0.42)
 well(prow, start, 0.42)
 P_DEPTH = max(device[3] for device in prow.devices)
 implants(prow, "psdm", "nsdm")
-p_ring = ring(prow, P_START, P_END, P_DEPTH, "nsdm", "VDD")
+p_ring = ring(prow, P_START, P_END, P_DEPTH, "nsdm")
 draw_body_taps(prow, P_DEPTH, "nsdm")
 box("nwell", P_START - 0.18, prow.y(-1.49), P_END + 0.18, prow.y(P_DEPTH + 1.49))
 for x1, x2, depth in P_WELLS:
@@ -431,11 +428,14 @@ PITCH = 4.6
 SIDE = 19
 FEEDBACK = [(8, 8), (3, 0), (13, 0), (3, 16), (13, 16)]
 SPARE = (9, 9)
-SHIELD = 1.64
+# the extraction counts metal 4 over a bottom plate as capacitance between the plates, as if
+# the top plate did not screen it. every top-plate pad therefore covers its whole bottom
+# plate, so that each unit carries the same extra capacitance and the ratio holds.
 PAD = 1.64
+SHIELD = 1.64
 
 
-def array(x0, y0, top_net, feedback_net, node, exit_side, drop_x, drop_y):
+def array(x0, y0, top_net, feedback_net, exit_side, drop_x, drop_y):
     # unit (i, j) with the dummy ring at i or j = 0 or 18; bottom plates of the active units
     # are the input node, which leaves on metal 2 through the ring
     def centre(i, j):
@@ -581,8 +581,8 @@ edge_left = min(N_START - 1.4, prow.devices[0][1]) - 12.0
 edge_right = max(N_END + 1.0, prow.x) + 12.0
 span = SIDE * PITCH
 drop_left, drop_right = edge_left + 6.0, edge_right - 6.0
-xp_exit, _ = array(edge_left - span, track_y["XP"] - 10 * PITCH, "INP", "ON", "XP", 1, drop_left, track_y["ON"])
-xn_exit, _ = array(edge_right, track_y["XN"] - 10 * PITCH, "INN", "OP", "XN", -1, drop_right, track_y["OP"])
+xp_exit, _ = array(edge_left - span, track_y["XP"] - 10 * PITCH, "INP", "ON", 1, drop_left, track_y["ON"])
+xn_exit, _ = array(edge_right, track_y["XN"] - 10 * PITCH, "INN", "OP", -1, drop_right, track_y["OP"])
 extra["XP"] = [xp_exit]
 extra["XN"] = [xn_exit]
 extra["ON"] = [drop_left]
