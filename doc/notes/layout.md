@@ -68,6 +68,18 @@ The gain row runs bench/blocks/plate_amp_gain.sp once on the extracted cell and 
 
 The stability bench was run at tt through a copy of the channel configuration that gives plate_amp this layout (`signoff sim`, not committed). The injection nets XP, XN, OP, ON, FP and FN were found by name, and the margins were 94.9 degrees differential and 51.5 degrees common mode, against 94.4 and 51.5 on the schematic. The differential loop gain fell from 35.7 to 35.2. The block testbench, run by hand on the extracted netlist, gave a closed-loop time constant of 16.1 ns at ss_hot and 14.0 ns at ss_cold, against 11.5 ns and 11.1 ns on the schematic, because each output carries about 100 fF of wiring where the schematic estimated 20 fF.
 
+One whole-channel run at tt was made with both amplifiers extracted, through the same copy of the channel configuration, next to a run on the schematic started at the same time on the same machine (`signoff sim ... channel --corner tt --samples 0`, commit 3a0a5df).
+
+| Figure | Extracted amplifiers | Schematic |
+|---|---|---|
+| gain | 610.39 | 608.74 |
+| gain_a, gain_b | 309.62, 300.78 | 308.73, 300.00 |
+| offset_uv | 2.06 | 3.44 |
+| idd_ma | 2.018 | 2.018 |
+| CPU time of the run | 747 s | 565 s |
+
+The extracted amplifiers make the channel run about a third slower. Most of it is the 722 capacitor units, each an instance of its own: on the gain deck at ss_hot the extracted cell took 4.4 CPU-seconds, 2.8 with the parallel units of each capacitor merged into one instance, and 1.9 with the wiring capacitors removed as well (hand-edited copies of the extracted netlist, same gain to five digits where only the units were merged).
+
 The planted fault, tests/faults/layout_feedback_stub_short.patch, draws the metal 4 stubs of every Cf unit on to the stubs of its input neighbours. That shorts ON to INP and OP to INN, and LVS fails while DRC stays clean.
 
 ## Failures met, causes and fixes
