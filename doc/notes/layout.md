@@ -66,7 +66,15 @@ The gain row runs bench/blocks/plate_amp_gain.sp once on the extracted cell and 
 | ss_hot (1.62 V, 80 C, res and cap high) | 49.556 | 49.520 | 0.072% |
 | ff_cold (1.98 V, -40 C, res and cap low) | 50.244 | 50.133 | 0.222% |
 
-The stability bench was run at tt through a copy of the channel configuration that gives plate_amp this layout (`signoff sim`, not committed). The injection nets XP, XN, OP, ON, FP and FN were found by name, and the margins were 94.9 degrees differential and 51.5 degrees common mode, against 94.4 and 51.5 on the schematic. The differential loop gain fell from 35.7 to 35.2. The block testbench, run by hand on the extracted netlist, gave a closed-loop time constant of 16.1 ns at ss_hot and 14.0 ns at ss_cold, against 11.5 ns and 11.1 ns on the schematic, because each output carries about 100 fF of wiring where the schematic estimated 20 fF.
+The stability bench was run at tt through a copy of the channel configuration that gives plate_amp this layout (`signoff sim`, not committed). The injection nets XP, XN, OP, ON, FP and FN were found by name, and the margins were 94.9 degrees differential and 51.5 degrees common mode, against 94.4 and 51.5 on the schematic. The differential loop gain fell from 35.7 to 35.2. The same copy gave these margins of the extracted amplifier at the other corners:
+
+| Corner | pm_plate_amp_deg | pm_plate_amp_cm_deg |
+|---|---|---|
+| tt | 94.9 | 51.5 |
+| ss_hot | 95.9 | 52.6 |
+| ss_cold | 98.2 | 59.6 |
+| ff_cold | 94.7 | 52.7 |
+ The block testbench, run by hand on the extracted netlist, gave a closed-loop time constant of 16.1 ns at ss_hot and 14.0 ns at ss_cold, against 11.5 ns and 11.1 ns on the schematic, because each output carries about 100 fF of wiring where the schematic estimated 20 fF.
 
 One whole-channel run at tt was made with both amplifiers extracted, through the same copy of the channel configuration, next to a run on the schematic started at the same time on the same machine (`signoff sim ... channel --corner tt --samples 0`, commit 3a0a5df).
 
