@@ -8,7 +8,7 @@ CONFIG = signoff/norspin.toml
 all: rtl
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
 
 rtl: build/norspin_seq.vvp
 
@@ -20,10 +20,10 @@ build/norspin_seq.vvp: rtl/norspin_seq.sv
 layout:
 	$(KLAYOUT_PYTHON) layout/plate_amp.py build/layout/plate_amp.gds
 
-channel: setup rtl
+channel: setup rtl layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-bench: rtl
+bench: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
@@ -31,7 +31,7 @@ test: rtl
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: setup test signoff

@@ -91,16 +91,4 @@ xmtp FP TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160
 xmtn FN TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
 xmtc VDD TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=20 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 4 pF integrator, small while the trim is off
 
-* wire loads
-cwxp XP VSS 10f
-cwxn XN VSS 10f
-cwop OP VSS 20f
-cwon ON VSS 20f
-cwfp FP VSS 10f
-cwfn FN VSS 10f
-cwoutp OUTP VSS 20f
-cwoutn OUTN VSS 20f
-cwinp INP VSS 20f
-cwinn INN VSS 20f
-
 .ends plate_amp
