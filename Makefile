@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl layout channel bench test signoff check clean
+.PHONY: all setup rtl layout extract channel bench test signoff check clean
 
 all: rtl
 
@@ -20,10 +20,16 @@ build/norspin_seq.vvp: rtl/norspin_seq.sv
 layout:
 	$(KLAYOUT_PYTHON) layout/plate_amp.py build/layout/plate_amp.gds
 
-channel: setup rtl layout
+# every MIM unit extracted as its own device costs channel run time, so the channel simulates a
+# copy with the units of each array merged
+extract: layout
+	signoff extract signoff/plate_amp.toml plate_amp
+	$(PYTHON) layout/merge_units.py build/extracted/plate_amp.spice build/extracted/plate_amp.merged.spice
+
+channel: setup rtl extract
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
-bench: rtl layout
+bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: rtl
@@ -31,7 +37,7 @@ test: rtl
 
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: rtl layout
+signoff: rtl extract
 	set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: setup test signoff

@@ -96,6 +96,75 @@ built yet says so, and the item stands in ``signoff/pending``.
      - INIT holds the input nodes at VCM, so the loop-open ripple is (1 + Cin/Cf) times the OTA
        offset.
      - Rows ``ripple_a`` and ``ripple_b`` with two mismatch samples at every corner.
+   * - R12
+     - The four sampling pairs served both amplifiers and were left holding the last amplifier's
+       level, so each sample pulled the served amplifier towards the other's output. Path gains
+       were 308.7 and 300.0 at tt (2.9%).
+     - serious
+     - Each amplifier has its own four sampling pairs, which sample it in every clock. The one
+       integrator, its autozero and its transfer serve A and B in alternate spin periods.
+     - Row ``gain_mismatch`` over the eight samples, rows ``gain`` and ``fullscale`` at every
+       corner, all on the extracted amplifiers.
+   * - R13
+     - P2 was the AND of CLK and S1, and S1 overlaps the next clock, so P2 pulsed for about 10 ns at
+       the start of every S2 clock and made a short, mistimed transfer.
+     - serious
+     - The phase driver gates P2 with a transfer window latch, so it cannot pulse at the start of
+       any other clock.
+     - Rows ``p2_pulses`` and ``p2_width`` of the phase driver bench at every corner.
+   * - R14, R22, R23
+     - The ripple of amplifier A in B's serve windows grew from 354 to 945 uV between 130 and 290 us
+       at tt and went on growing to 1 ms. Leakage of the off hold switches is far too small to
+       explain it.
+     - serious
+     - The charge paths were examined with a bench that holds A through B's transfers. The Hold
+       budget counts the drift between serves divided by the smallest removal fraction.
+     - bench/blocks/ripple_loop_hold.sp, the 1 ms drift record (``make drift``) and the windowed
+       ripple rows ``ripple_a`` and ``ripple_b``. The findings are in doc/notes/ripple_loop.md.
+   * - R15, R21
+     - A 50 us average of the 200 kHz ripple hid a phase that alternates between serve periods, and
+       a release with field on plate A added 75 mV to its loop-open level.
+     - serious
+     - The closed-loop ripple is the largest 200 kHz amplitude of the five 10 us windows of
+       250-300 us, and the channel bench enables at zero field on both plates. The release with
+       full-scale field moved to the startup bench, which prints the ripple left 40 us after INIT.
+     - Rows ``ripple_a`` and ``ripple_b``; tests of the measurement with a tone whose sign flips
+       every 10 us; ``ripple_a_left_uv`` and ``ripple_b_left_uv`` of the startup bench.
+   * - R16
+     - The plate current was 0.466 mA at tt against 0.5 mA, and the sensitivity follows it.
+     - moderate
+     - The plate sources are drawn as 50 fingers of the 8.6 um unit, so they sit in the same model
+       bin as their reference, and the reference copies are long.
+     - Row ``plate_bias`` on ``plate_ma`` at every corner.
+   * - R17
+     - The stimulus crossed two sense switches and came out 22% to 33% above the specification's
+       levels.
+     - moderate
+     - The stimulus is steered onto the plate terminals of the active sense pair, on the plate side
+       of the sense switches.
+     - Row ``stimulus_level`` of the stimulus bench at every corner.
+   * - R18, R20
+     - A whole CI run took 63 minutes on 8 cores, about 350 CPU-minutes, and the self-test alone
+       took up to 40 CPU-minutes a run.
+     - serious
+     - Budget of 200 CPU-minutes for a whole run. The self-test runs with trapezoidal steps on a
+       comparator that regenerates cleanly under them, and starts once the output has settled.
+       Parallel MIM units of the extracted amplifiers are merged.
+     - The CPU and wall time that ``.ci/run`` prints, recorded in the README.
+   * - R19
+     - The stability bench rebuilt the ripple loop's switch network by hand and opened loops by
+       device name, which fails once plate_amp is extracted.
+     - serious
+     - Loop-break links inside the blocks that stay schematic, and injection at named nets inside
+       the drawn plate amplifier.
+     - The five phase-margin rows at every corner, with plate_amp extracted.
+   * - R24
+     - The kit's res_xhigh_po is noiseless in ngspice, so the noise estimate left out about
+       2.6 nV/rtHz from the summer's resistors.
+     - moderate
+     - The noise bench adds 4kTR of each summer resistor, with its value read from its own
+       operating point, referred through the baseband gain.
+     - The ``noise`` row at every corner.
    * - D1
      - INIT held only the OTA inputs. An open-loop amplifier with 1 mV of offset drives its output
        to a rail within INIT and Cf keeps that charge, which the 8 mV correction range cannot
@@ -111,7 +180,8 @@ built yet says so, and the item stands in ``signoff/pending``.
      - serious
      - The drawn plate amplifier gets its own configuration, which reruns the channel rows on the
        extracted amplifiers.
-     - Not built yet: the layout and its configuration stand in ``signoff/pending``.
+     - signoff/plate_amp.toml (DRC, LVS and the extracted cell's gain against its schematic),
+       and every row of signoff/norspin.toml, which simulates the extracted amplifiers.
    * - D3
      - HOLD asserted on TEST at the start of S1 could cut a transfer short and freeze a wrong
        correction for the whole self-test.
