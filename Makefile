@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl channel bench test signoff check clean
+.PHONY: all setup rtl channel bench drift test signoff check clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ channel: setup rtl
 
 bench: rtl
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the channel held at zero field for 1 ms at three corners, about 25 CPU-minutes each; not in CI
+drift: setup rtl
+	signoff sim bench/records.toml drift -j 2
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

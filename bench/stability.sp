@@ -96,163 +96,79 @@ vzn x1.fbn outn dc 0 ac 0
 izp 0 x1.fbp dc 0 ac 0
 izn 0 x1.fbn dc 0 ac 0
 
-* integrator capacitor sides and switch sizes as in ip/ripple_loop.sp
-.param cs_side=26.57 ch_side=77.46
-.param dm=1 cm=0 im=0 icm=0
-
-* switch network around the integrator amplifier, one hold pair served
-.subckt integrator_network inp inn outp outn drive gate_hold gate_hold_off gate_zero gate_zero_out
-+ gate_transfer gate_sample gate_sample_off gate_bus gate_bus_inv gate_init vdd vss
-
-* served and idle hold pairs
-xh1t ha1t gate_hold outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xh1b ha1b gate_hold inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xh2t ha2t gate_hold outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xh2b ha2b gate_hold inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xg1t hb1t gate_hold_off outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xg1b hb1b gate_hold_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xg2t hb2t gate_hold_off outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xg2b hb2b gate_hold_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xch_a1 ha1b ha1t sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as in the block
-xch_a2 ha2b ha2t sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as in the block
-xch_b1 hb1b hb1t sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as in the block
-xch_b2 hb2b hb2t sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as in the block
-xi1 ha1t gate_init ha1b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xi2 ha2t gate_init ha2b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xi3 hb1t gate_init hb1b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xi4 hb2t gate_init hb2b vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-
-* autozero
-xz1 inn gate_zero mid_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xz2 mid_n gate_zero_out outp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xz3 inp gate_zero mid_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xz4 mid_p gate_zero_out outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-
-* sampling pairs, pair 1 may be sampling, all four may be transferring
-xcs_a1 top_a1 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_b1 top_b1 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_a2 top_a2 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_b2 top_b2 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_a3 top_a3 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_b3 top_b3 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_a4 top_a4 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xcs_b4 top_b4 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; as in the block
-xs_a1 top_a1 gate_sample inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_b1 top_b1 gate_sample inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_a2 top_a2 gate_sample_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_b2 top_b2 gate_sample_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_a3 top_a3 gate_sample_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_b3 top_b3 gate_sample_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_a4 top_a4 gate_sample_off inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xs_b4 top_b4 gate_sample_off inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_a1 top_a1 gate_transfer inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_b1 top_b1 gate_transfer inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_a2 top_a2 gate_transfer inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_b2 top_b2 gate_transfer inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_a3 top_a3 gate_transfer inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_b3 top_b3 gate_transfer inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_a4 top_a4 gate_transfer inn vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-xt_b4 top_b4 gate_transfer inp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as in the block
-
-* bus, released in transfer, otherwise on the served amplifier (1 kohm stand-in)
-xbp_n sample_p gate_bus bus_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xbp_p sample_p gate_bus_inv bus_p vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xbn_n sample_n gate_bus bus_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-xbn_p sample_n gate_bus_inv bus_n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as in the block
-rsp sample_p drive 1k
-rsn sample_n drive 1k
-
-* 1 Tohm paths that only give the floating nodes an operating point
-rdc_fb_n outp inn 1e12
-rdc_fb_p outn inp 1e12
-rdc_bp bus_p drive 1e12
-rdc_bn bus_n drive 1e12
-rdc_h1 ha1t ha1b 1e12
-rdc_h2 ha2t ha2b 1e12
-rdc_h3 hb1t outp 1e12
-rdc_h4 hb1b inn 1e12
-rdc_h5 hb2t outn 1e12
-rdc_h6 hb2b inp 1e12
-rdc_ta1 top_a1 inn 1e12
-rdc_tb1 top_b1 inp 1e12
-rdc_ta2 top_a2 inn 1e12
-rdc_tb2 top_b2 inp 1e12
-rdc_ta3 top_a3 inn 1e12
-rdc_tb3 top_b3 inp 1e12
-rdc_ta4 top_a4 inn 1e12
-rdc_tb4 top_b4 inp 1e12
-
-* wire loads as in the block
-cw_sample_p sample_p vss 10f
-cw_sample_n sample_n vss 10f
-cw_bus_p bus_p vss 80f
-cw_bus_n bus_n vss 80f
-cw_top_a1 top_a1 vss 3f
-cw_top_b1 top_b1 vss 3f
-cw_top_a2 top_a2 vss 3f
-cw_top_b2 top_b2 vss 3f
-cw_top_a3 top_a3 vss 3f
-cw_top_b3 top_b3 vss 3f
-cw_top_a4 top_a4 vss 3f
-cw_top_b4 top_b4 vss 3f
-cw_in_p inp vss 15f
-cw_in_n inn vss 15f
-cw_out_p outp vss 10f
-cw_out_n outn vss 10f
-cw_ha1t ha1t vss 150f
-cw_ha2t ha2t vss 150f
-cw_hb1t hb1t vss 150f
-cw_hb2t hb2t vss 150f
-cw_ha1b ha1b vss 10f
-cw_ha2b ha2b vss 10f
-cw_hb1b hb1b vss 10f
-cw_hb2b hb2b vss 10f
-.ends integrator_network
-
-* integrator supplies
+* integrator supplies, bias and amplifier outputs at rest
 vripple_vdd ripple_vdd 0 {vdd}
 vripple_cm ripple_vcms 0 {vdd/2}
 rripple_cm ripple_vcms ripple_vcm 1k
-von on_level 0 0
-voff off_level 0 {vdd}
+iripple_bias ripple_vdd ripple_ib 10u
+vripple_ap rap0 0 {vdd/2}
+rripple_ap rap0 rap 20k
+rripple_an rap0 ran 20k
+rripple_bp rap0 rbp 20k
+rripple_bn rap0 rbn 20k
 
-* integrator in transfer (p2 with sa), hold a closed, autozero open, all pairs on the inputs, bus released
-ibt ripple_vdd ibt 10u
-xampt gtp gtn otp otn stp stn ibt ripple_vdd 0 ripple_loop_ota
-xnett xtp xtn otp otn ripple_vcm on_level off_level off_level off_level
-+ on_level off_level off_level on_level off_level off_level ripple_vdd 0 integrator_network
-vtp gtp xtp dc 0 ac {dm/2}
-vtn gtn xtn dc 0 ac {-dm/2}
-itp 0 xtp dc 0 ac {im/2}
-itn 0 xtn dc 0 ac {-im/2}
-vctp stp otp dc 0 ac {cm}
-vctn stn otn dc 0 ac {cm}
-ictp 0 otp dc 0 ac {icm}
-ictn 0 otn dc 0 ac {icm}
+* integrator phases, first in transfer of a
+vripple_p2 rp2 0 {vdd}
+vripple_q1 rq1 0 {vdd}
+vripple_q2 rq2 0 {vdd}
+vripple_q3 rq3 0 {vdd}
+vripple_q4 rq4 0 {vdd}
+vripple_sa rsa 0 {vdd}
+vripple_sb rsb 0 0
+vripple_init rinit 0 0
+vripple_hold rhold 0 0
 
-* integrator in autozero while pair 1 samples
-iba ripple_vdd iba 10u
-xampa gap gan oap oan sap san iba ripple_vdd 0 ripple_loop_ota
-xneta xap xan oap oan ripple_vcm off_level off_level on_level on_level
-+ off_level on_level off_level off_level on_level off_level ripple_vdd 0 integrator_network
-vap gap xap dc 0 ac {dm/2}
-van gan xan dc 0 ac {-dm/2}
-iap 0 xap dc 0 ac {im/2}
-ian 0 xan dc 0 ac {-im/2}
-vcap sap oap dc 0 ac {cm}
-vcan san oan dc 0 ac {cm}
-icap 0 oap dc 0 ac {icm}
-ican 0 oan dc 0 ac {icm}
+* hold plates as the plate amplifiers' correction gates see them
+crha1t rha1t 0 30f
+crha1b rha1b 0 30f
+crha2t rha2t 0 30f
+crha2b rha2b 0 30f
+crhb1t rhb1t 0 30f
+crhb1b rhb1b 0 30f
+crhb2t rhb2t 0 30f
+crhb2b rhb2b 0 30f
 
-* integrator in autozero with no pair sampling, the lightest input load
-ibi ripple_vdd ibi 10u
-xampi gip gin oip oin oip oin ibi ripple_vdd 0 ripple_loop_ota
-xneti xip xin oip oin ripple_vcm off_level off_level on_level on_level
-+ off_level off_level off_level off_level on_level off_level ripple_vdd 0 integrator_network
-vip gip xip dc 0 ac {dm/2}
-vin gin xin dc 0 ac {-dm/2}
-iip 0 xip dc 0 ac {im/2}
-iin 0 xin dc 0 ac {-im/2}
+xloop rap ran rbp rbn rha1t rha1b rha2t rha2b rhb1t rhb1b rhb2t rhb2b ripple_vcm ripple_ib rinit rhold
++ rp2 rq1 rq2 rq3 rq4 rsa rsb ripple_vdd 0 ripple_loop
+
+* 1 Tohm paths that only give the floating nodes an operating point
+* in transfer the inputs see capacitors only, and the idle pairs, buses and tops float.
+rdc_fb_n xloop.out_p xloop.in_n 1e12
+rdc_fb_p xloop.out_n xloop.in_p 1e12
+rdc_ha1 rha1t rha1b 1e12
+rdc_ha2 rha2t rha2b 1e12
+rdc_hb1 rhb1t rhb1b 1e12
+rdc_hb2 rhb2t rhb2b 1e12
+rdc_ha1b rha1b xloop.in_n 1e12
+rdc_ha2b rha2b xloop.in_p 1e12
+rdc_hb1b rhb1b xloop.in_n 1e12
+rdc_hb2b rhb2b xloop.in_p 1e12
+rdc_bap xloop.bus_ap rap 1e12
+rdc_ban xloop.bus_an ran 1e12
+rdc_bbp xloop.bus_bp rbp 1e12
+rdc_bbn xloop.bus_bn rbn 1e12
+rdc_a1n xloop.top_a1n xloop.in_n 1e12
+rdc_a1p xloop.top_a1p xloop.in_p 1e12
+rdc_a2n xloop.top_a2n xloop.in_n 1e12
+rdc_a2p xloop.top_a2p xloop.in_p 1e12
+rdc_a3n xloop.top_a3n xloop.in_n 1e12
+rdc_a3p xloop.top_a3p xloop.in_p 1e12
+rdc_a4n xloop.top_a4n xloop.in_n 1e12
+rdc_a4p xloop.top_a4p xloop.in_p 1e12
+rdc_b1n xloop.top_b1n xloop.in_n 1e12
+rdc_b1p xloop.top_b1p xloop.in_p 1e12
+rdc_b2n xloop.top_b2n xloop.in_n 1e12
+rdc_b2p xloop.top_b2p xloop.in_p 1e12
+rdc_b3n xloop.top_b3n xloop.in_n 1e12
+rdc_b3p xloop.top_b3p xloop.in_p 1e12
+rdc_b4n xloop.top_b4n xloop.in_n 1e12
+rdc_b4p xloop.top_b4p xloop.in_p 1e12
+
+* integrator injection at the output links
+vwp xloop.out_p xloop.drive_p dc 0 ac 0
+vwn xloop.out_n xloop.drive_n dc 0 ac 0
+iwp 0 xloop.out_p dc 0 ac 0
+iwn 0 xloop.out_n dc 0 ac 0
 
 .control
 set num_threads=1
@@ -264,7 +180,7 @@ set num_threads=1
 * voltages than the block decks find.
 set plate_sources = ( vplate_vdd ibias vcmsource vinp vinn vh1t vh1b vh2t vh2b vch1 vch2b vdbb )
 set summer_sources = ( vsummer_vdd vsummer_cm isummer_bias vsummer_ap vsummer_an vbn vthp vthn )
-set ripple_sources = ( vripple_vdd vripple_cm voff ibt iba ibi )
+set ripple_sources = ( vripple_vdd vripple_cm iripple_bias vripple_ap vripple_p2 vripple_q1 vripple_q2 vripple_q3 vripple_q4 vripple_sa )
 let supply = @vplate_vdd[dc]
 set supplyplot = $curplot
 
@@ -495,123 +411,92 @@ echo "closed_loop_gain_1khz = $&gain_lf"
 echo "closed_loop_peak = $&gain_peak"
 echo "closed_loop_f3_khz = $&f3_khz"
 
-* integrator alone
+* integrator alone, links opened
 * reset rereads the netlist and drops every alter, so the other blocks are switched off after each one.
 reset
 foreach element $plate_sources $summer_sources
   alter $element dc = 0
 end
+alter @r.xloop.rlink_p[resistance] = 1e12
+alter @r.xloop.rlink_n[resistance] = 1e12
+set worst = 1000
 
-* integrator operating point
-op
-let cm_out_transfer = (v(otp)+v(otn))/2
-let cm_out_autozero = (v(oap)+v(oan))/2
-print cm_out_transfer cm_out_autozero
-
-* integrator differential loops, voltage then current injection at the amplifier inputs
-alterparam dm=1
-alterparam im=0
-alterparam cm=0
-alterparam icm=0
-reset
-foreach element $plate_sources $summer_sources
-  alter $element dc = 0
+* integrator in transfer of a, in autozero while pair 1 samples, in autozero with no pair sampling
+foreach state 1 2 3
+if $state = 1
+  set dm_pm = pm_integrator_transfer_deg
+  set dm_ugf = ugf_integrator_transfer_mhz
+  set dm_gain = loop_gain_integrator_transfer
+  set cm_pm = pm_integrator_cm_transfer_deg
+  set cm_ugf = ugf_integrator_cm_transfer_mhz
+  set cm_gain = loop_gain_integrator_cm_transfer
 end
+if $state = 2
+  alter @vripple_p2[dc] = 0
+  alter @vripple_q1[dc] = 0
+  set dm_pm = pm_autozero_deg
+  set dm_ugf = ugf_autozero_mhz
+  set dm_gain = loop_gain_autozero
+  set cm_pm = pm_autozero_cm_deg
+  set cm_ugf = ugf_autozero_cm_mhz
+  set cm_gain = loop_gain_autozero_cm
+end
+if $state = 3
+  alter @vripple_q1[dc] = {$supplyplot}.supply
+  set dm_pm = pm_autozero_idle_deg
+  set dm_ugf = ugf_autozero_idle_mhz
+  set dm_gain = loop_gain_autozero_idle
+  set cm_pm = pm_autozero_idle_cm_deg
+  set cm_ugf = ugf_autozero_idle_cm_mhz
+  set cm_gain = loop_gain_autozero_idle_cm
+end
+
+* integrator loops, mode -1 drives the two sides in opposition, mode 1 together
+foreach mode -1 1
+alter vwp ac = 1
+alter vwn ac = $mode
+alter iwp ac = 0
+alter iwn ac = 0
 ac dec 20 10 1g
-set ripple_dm = $curplot
-alterparam dm=0
-alterparam im=1
-reset
-foreach element $plate_sources $summer_sources
-  alter $element dc = 0
-end
-ac dec 20 10 1g
-set ripple_im = $curplot
-* integrator common-mode loops, broken between the outputs and the cmfb sense gates
-alterparam im=0
-alterparam cm=1
-reset
-foreach element $plate_sources $summer_sources
-  alter $element dc = 0
-end
-ac dec 20 10 1g
-set ripple_cm = $curplot
-alterparam cm=0
-alterparam icm=1
-reset
-foreach element $plate_sources $summer_sources
-  alter $element dc = 0
-end
-ac dec 20 10 1g
-set ripple_icm = $curplot
+let va = v(xloop.drive_p) + $mode*v(xloop.drive_n)
+let vb = v(xloop.out_p) + $mode*v(xloop.out_n)
+let tv = -va/vb
+set pv = $curplot
 
-* integrator double injection, t = (tv ti - 1)/(tv + ti + 2)
-setplot $ripple_icm
-let tv_t = -({$ripple_dm}.v(xtp)-{$ripple_dm}.v(xtn))/({$ripple_dm}.v(gtp)-{$ripple_dm}.v(gtn))
-let tv_a = -({$ripple_dm}.v(xap)-{$ripple_dm}.v(xan))/({$ripple_dm}.v(gap)-{$ripple_dm}.v(gan))
-let if_t = -({$ripple_im}.i(vtp)-{$ripple_im}.i(vtn))
-let if_a = -({$ripple_im}.i(vap)-{$ripple_im}.i(van))
-let ti_t = (1-if_t)/if_t
-let ti_a = (1-if_a)/if_a
-let t_dm_transfer = (tv_t*ti_t-1)/(tv_t+ti_t+2)
-let t_dm_autozero = (tv_a*ti_a-1)/(tv_a+ti_a+2)
-let tv_i = -({$ripple_dm}.v(xip)-{$ripple_dm}.v(xin))/({$ripple_dm}.v(gip)-{$ripple_dm}.v(gin))
-let if_i = -({$ripple_im}.i(vip)-{$ripple_im}.i(vin))
-let ti_i = (1-if_i)/if_i
-let t_dm_idle = (tv_i*ti_i-1)/(tv_i+ti_i+2)
-let tv_ct = -({$ripple_cm}.v(otp)+{$ripple_cm}.v(otn))/({$ripple_cm}.v(stp)+{$ripple_cm}.v(stn))
-let tv_ca = -({$ripple_cm}.v(oap)+{$ripple_cm}.v(oan))/({$ripple_cm}.v(sap)+{$ripple_cm}.v(san))
-let if_ct = -(i(vctp)+i(vctn))
-let if_ca = -(i(vcap)+i(vcan))
-let ti_ct = (2-if_ct)/if_ct
-let ti_ca = (2-if_ca)/if_ca
-let t_cm_transfer = (tv_ct*ti_ct-1)/(tv_ct+ti_ct+2)
-let t_cm_autozero = (tv_ca*ti_ca-1)/(tv_ca+ti_ca+2)
+alter vwp ac = 0
+alter vwn ac = 0
+alter iwp ac = 1
+alter iwn ac = $mode
+ac dec 20 10 1g
+let ia = -(i(vwp) + $mode*i(vwn))
+let ti = -ia/(ia + 2)
+let tv = {$pv}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loopmag = mag(loop)
+let loopphase = 180/pi*cph(loop)
+meas ac ugf when loopmag=1 fall=1
+meas ac phase_at_ugf find loopphase at=ugf
+meas ac loop_dc find loopmag at=10
+let pm = 180 + phase_at_ugf
+let ugf_mhz = ugf/1e6
+if $mode = -1
+  echo "$dm_pm = $&pm"
+  echo "$dm_ugf = $&ugf_mhz"
+  echo "$dm_gain = $&loop_dc"
+else
+  echo "$cm_pm = $&pm"
+  echo "$cm_ugf = $&ugf_mhz"
+  echo "$cm_gain = $&loop_dc"
+end
+let prior = $worst
+if pm lt prior
+  set worst = "$&pm"
+end
+end
+end
 
-* integrator unity crossing and phase margin of each loop
-foreach loop t_dm_transfer t_cm_transfer t_dm_autozero t_cm_autozero t_dm_idle
-  let mag = db($loop)
-  let phase = 180/pi*cph($loop)
-  meas ac ugf_$loop when mag=0 fall=1
-  meas ac ph_$loop find phase when mag=0 fall=1
-  meas ac dc_$loop find mag at=10
-end
-let pm_integrator_transfer_deg = 180 + ph_t_dm_transfer
-let pm_integrator_cm_transfer_deg = 180 + ph_t_cm_transfer
-let pm_autozero_deg = 180 + ph_t_dm_autozero
-let pm_autozero_cm_deg = 180 + ph_t_cm_autozero
-let pm_autozero_idle_deg = 180 + ph_t_dm_idle
-let ugf_integrator_transfer_mhz = 1e-6*ugf_t_dm_transfer
-let ugf_integrator_cm_transfer_mhz = 1e-6*ugf_t_cm_transfer
-let ugf_autozero_mhz = 1e-6*ugf_t_dm_autozero
-let ugf_autozero_cm_mhz = 1e-6*ugf_t_cm_autozero
-let ugf_autozero_idle_mhz = 1e-6*ugf_t_dm_idle
-echo "pm_integrator_transfer_deg = $&pm_integrator_transfer_deg"
-echo "ugf_integrator_transfer_mhz = $&ugf_integrator_transfer_mhz"
-echo "pm_integrator_cm_transfer_deg = $&pm_integrator_cm_transfer_deg"
-echo "ugf_integrator_cm_transfer_mhz = $&ugf_integrator_cm_transfer_mhz"
-echo "pm_autozero_deg = $&pm_autozero_deg"
-echo "ugf_autozero_mhz = $&ugf_autozero_mhz"
-echo "pm_autozero_cm_deg = $&pm_autozero_cm_deg"
-echo "ugf_autozero_cm_mhz = $&ugf_autozero_cm_mhz"
-echo "pm_autozero_idle_deg = $&pm_autozero_idle_deg"
-echo "ugf_autozero_idle_mhz = $&ugf_autozero_idle_mhz"
-echo "loop_gain_integrator_transfer_db = $&dc_t_dm_transfer"
-
-* integrator worst switch state
-let pm_integrator_worst = pm_integrator_transfer_deg
-if pm_autozero_deg lt pm_integrator_worst
-  let pm_integrator_worst = pm_autozero_deg
-end
-if pm_autozero_idle_deg lt pm_integrator_worst
-  let pm_integrator_worst = pm_autozero_idle_deg
-end
-let pm_integrator_cm_worst = pm_integrator_cm_transfer_deg
-if pm_autozero_cm_deg lt pm_integrator_cm_worst
-  let pm_integrator_cm_worst = pm_autozero_cm_deg
-end
-echo "pm_integrator_deg = $&pm_integrator_worst"
-echo "pm_integrator_cm_deg = $&pm_integrator_cm_worst"
+* integrator worst loop and switch state
+echo "pm_integrator_deg = $worst"
 .endc
 
 .end

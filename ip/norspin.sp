@@ -15,8 +15,8 @@ xampb senpb sennb bp bn hb1t hb1b hb2t hb2b vcm ibb INIT ch1 ch1b ch2 ch2b db db
 
 xsum ap an bp bn OUTP OUTN vcm ibs VDD VSS summer
 
-xloop ap an bp bn ha1t ha1b ha2t ha2b hb1t hb1b hb2t hb2b vcm ibr INIT HOLD p1 p1b p2 p2b
-+ p1s1 p1s1b p1s2 p1s2b p1s3 p1s3b p1s4 p1s4b sa sab sb sbb VDD VSS ripple_loop
+xloop ap an bp bn ha1t ha1b ha2t ha2b hb1t hb1b hb2t hb2b vcm ibr INIT HOLD p2 p1s1b p1s2b p1s3b p1s4b sa sb
++ VDD VSS ripple_loop
 
 xcmp OUTP OUTN THP THN POL STROBE CMP VDD VSS comparator
 

@@ -1,60 +1,81 @@
-.subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P1 P1B P2 P2B P1S1 P1S1B P1S2 P1S2B P1S3 P1S3B P1S4 P1S4B SA SAB SB SBB VDD VSS
+.subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P2 P1S1B P1S2B P1S3B P1S4B SA SB VDD VSS
 
 * mim sides in um, cs over ch sets the removal per serve period
 .param cs_side=26.57 ch_side=77.46
 
-* input select
-xsel_ap_n AP SA sample_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt pair conducts at vcm, 1.62 V
-xsel_ap_p AP SAB sample_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum lvt length
-xsel_an_n AN SA sample_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xsel_an_p AN SAB sample_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xsel_bp_n BP SB sample_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xsel_bp_p BP SBB sample_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xsel_bn_n BN SB sample_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xsel_bn_p BN SBB sample_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+* bus of each amplifier, released while that amplifier transfers
+* the bus floats in its own transfer, so the served amplifier does not carry the sampling capacitors
+* while it settles after the deadband, and the charge of these switches drops out because each bus
+* line has one capacitor on each integrator input. the lone nfet turns on only near the top of the
+* hold gate's rising edge, after the transfer and hold pfets have opened, so the bus step at
+* reconnection never reaches the integrator.
+xbus_ap AP hold_a_gate bus_ap VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 kohm at vcm, ss_cold
+xbus_an AN hold_a_gate bus_an VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xbus_bp BP hold_b_gate bus_bp VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xbus_bn BN hold_b_gate bus_bn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
 
-* bus release during transfer
-* the bus floats in P2, so the served amplifier does not carry the sampling capacitors while it
-* settles after the deadband. its voltage drops out of the transfer because each line has two
-* capacitors on each integrator input.
-xbus_p_n sample_p P2B bus_p VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
-xbus_p_p sample_p P2 bus_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
-xbus_n_n sample_n P2B bus_n VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
-xbus_n_p sample_n P2 bus_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as select
+* sampling capacitors of each amplifier, bottom plate on its bus, pairs 2 and 4 crossed
+xcs_a1n top_a1n bus_ap sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a1p top_a1p bus_an sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a2n top_a2n bus_an sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a2p top_a2p bus_ap sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a3n top_a3n bus_ap sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a3p top_a3p bus_an sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a4n top_a4n bus_an sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_a4p top_a4p bus_ap sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b1n top_b1n bus_bp sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b1p top_b1p bus_bn sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b2n top_b2n bus_bn sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b2p top_b2p bus_bp sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b3n top_b3n bus_bp sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b3p top_b3p bus_bn sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b4n top_b4n bus_bn sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
+xcs_b4p top_b4p bus_bp sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
 
-* sampling capacitors, bottom plate on the bus, pairs 2 and 4 crossed
-xcs_a1 top_a1 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_b1 top_b1 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_a2 top_a2 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_b2 top_b2 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_a3 top_a3 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_b3 top_b3 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_a4 top_a4 bus_n sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-xcs_b4 top_b4 bus_p sky130_fd_pr__cap_mim_m3_1 w={cs_side} l={cs_side} ; 1.41 pF
-
-* top-plate sampling onto the autozeroed inputs
+* top-plate sampling onto the autozeroed inputs, both amplifiers in every clock
 * tops sit at the integrator common mode, near 0.87 V at every corner, where a lone lvt pfet conducts.
-xsmp_a1 top_a1 P1S1B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small charge, about 150 ns into cs at ss_cold
-xsmp_b1 top_b1 P1S1B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_a2 top_a2 P1S2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_b2 top_b2 P1S2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_a3 top_a3 P1S3B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_b3 top_b3 P1S3B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_a4 top_a4 P1S4B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xsmp_b4 top_b4 P1S4B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a1n top_a1n P1S1B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; small charge, about 150 ns into cs at ss_cold
+xsmp_a1p top_a1p P1S1B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a2n top_a2n P1S2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a2p top_a2p P1S2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a3n top_a3n P1S3B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a3p top_a3p P1S3B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a4n top_a4n P1S4B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_a4p top_a4p P1S4B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b1n top_b1n P1S1B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b1p top_b1p P1S1B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b2n top_b2n P1S2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b2p top_b2p P1S2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b3n top_b3n P1S3B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b3p top_b3p P1S3B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b4n top_b4n P1S4B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xsmp_b4p top_b4p P1S4B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
 
-* transfer of all four pairs
-xtrf_a1 top_a1 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as sampling switch
-xtrf_b1 top_b1 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_a2 top_a2 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_b2 top_b2 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_a3 top_a3 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_b3 top_b3 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_a4 top_a4 P2B in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
-xtrf_b4 top_b4 P2B in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+* transfer of the served amplifier's four pairs
+xtrf_a1n top_a1n hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as sampling switch
+xtrf_a1p top_a1p hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a2n top_a2n hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a2p top_a2p hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a3n top_a3n hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a3p top_a3p hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a4n top_a4n hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_a4p top_a4p hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b1n top_b1n hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b1p top_b1p hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b2n top_b2n hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b2p top_b2p hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b3n top_b3n hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b3p top_b3p hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b4n top_b4n hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
+xtrf_b4p top_b4p hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; as above
 
 * integrator amplifier
-xamp in_p in_n out_p out_n out_p out_n IB VDD VSS ripple_loop_ota
+xamp in_p in_n drive_p drive_n out_p out_n IB VDD VSS ripple_loop_ota
+
+* loop-break links
+* each link carries the whole feedback and common-mode sense current of its output.
+rlink_p drive_p out_p sky130_fd_pr__res_generic_m1 w=1 l=1
+rlink_n drive_n out_n sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * autozero, opens with P2 and closes only after both hold pairs are released
 xaz_n_in in_n zero_gate mid_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 30 kohm pair against the 1 pf output load
@@ -126,18 +147,26 @@ xgz_n1 zero_gate hold_a_gate gz_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 xgz_n2 gz_1 hold_b_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
 
 * wire loads
-cw_sample_p sample_p VSS 10f
-cw_sample_n sample_n VSS 10f
-cw_bus_p bus_p VSS 80f
-cw_bus_n bus_n VSS 80f
-cw_top_a1 top_a1 VSS 3f
-cw_top_b1 top_b1 VSS 3f
-cw_top_a2 top_a2 VSS 3f
-cw_top_b2 top_b2 VSS 3f
-cw_top_a3 top_a3 VSS 3f
-cw_top_b3 top_b3 VSS 3f
-cw_top_a4 top_a4 VSS 3f
-cw_top_b4 top_b4 VSS 3f
+cw_bus_ap bus_ap VSS 80f
+cw_bus_an bus_an VSS 80f
+cw_bus_bp bus_bp VSS 80f
+cw_bus_bn bus_bn VSS 80f
+cw_top_a1n top_a1n VSS 3f
+cw_top_a1p top_a1p VSS 3f
+cw_top_a2n top_a2n VSS 3f
+cw_top_a2p top_a2p VSS 3f
+cw_top_a3n top_a3n VSS 3f
+cw_top_a3p top_a3p VSS 3f
+cw_top_a4n top_a4n VSS 3f
+cw_top_a4p top_a4p VSS 3f
+cw_top_b1n top_b1n VSS 3f
+cw_top_b1p top_b1p VSS 3f
+cw_top_b2n top_b2n VSS 3f
+cw_top_b2p top_b2p VSS 3f
+cw_top_b3n top_b3n VSS 3f
+cw_top_b3p top_b3p VSS 3f
+cw_top_b4n top_b4n VSS 3f
+cw_top_b4p top_b4p VSS 3f
 cw_in_p in_p VSS 15f
 cw_in_n in_n VSS 15f
 cw_out_p out_p VSS 10f

@@ -85,7 +85,7 @@ cbp bp 0 0.5p
 cbn bn 0 0.5p
 
 xdut ap an bp bn ha1t ha1b ha2t ha2b hb1t hb1b hb2t hb2b vcm ib init hold
-+ p1 p1b p2 p2b p1s1 p1s1b p1s2 p1s2b p1s3 p1s3b p1s4 p1s4b sa sab sb sbb vdd 0 ripple_loop
++ p2 p1s1b p1s2b p1s3b p1s4b sa sb vdd 0 ripple_loop
 
 .control
 set num_threads=1
