@@ -23,6 +23,7 @@ vholdforce hold_force_a 0 pwl(0 {vdd} 60u {vdd} 60.002u 0)
 vstimallow stim_allow_a 0 {vdd}
 
 .save v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn)
++ v(xdut.ha1t) v(xdut.ha1b) v(xdut.ha2t) v(xdut.ha2b) v(xdut.hb1t) v(xdut.hb1b) v(xdut.hb2t) v(xdut.hb2b)
 
 .control
 set num_threads=1
@@ -32,9 +33,11 @@ tran 20n 1m 0 100n
 let vout = v(outp) - v(outn)
 let va = v(xdut.ap) - v(xdut.an)
 let vb = v(xdut.bp) - v(xdut.bn)
-linearize vout va vb
+let hold_a = v(xdut.ha1t) - v(xdut.ha1b) - v(xdut.ha2t) + v(xdut.ha2b)
+let hold_b = v(xdut.hb1t) - v(xdut.hb1b) - v(xdut.hb2t) + v(xdut.hb2b)
+linearize vout va vb hold_a hold_b
 set wr_singlescale
 set wr_vecnames
-wrdata drift.dat vout va vb
+wrdata drift.dat vout va vb hold_a hold_b
 .endc
 .end

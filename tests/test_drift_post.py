@@ -23,6 +23,8 @@ def run(amplitude_a, amplitude_b, stop=1000e-6):
         "va": 0.01 + serve * square * amplitude_a(time),
         "vb": -0.02 + serve * square * amplitude_b(time),
         "vout": np.full_like(time, 1e-3),
+        "hold_a": np.zeros_like(time),
+        "hold_b": np.zeros_like(time),
     }
 
 
@@ -50,13 +52,33 @@ def test_one_loud_window_sets_the_epoch():
     assert values["ripple_a_510_uv"] == pytest.approx(4 / math.pi * 5, rel=0.02)
 
 
+def staircase(time, first, held, served):
+    """A correction that moves by held between serves and by served in each transfer."""
+    value = np.zeros_like(time)
+    for start in np.arange(first, time[-1], 20e-6):
+        value[time >= start + 40e-9] += served
+        later = np.clip((time - start - 1.5e-6) / 18.5e-6, 0, 1)
+        value += held * np.where(time >= start + 1.5e-6, later, 0)
+    return value
+
+
+def test_held_drift_per_serve_with_sign_in_either_order():
+    data = run(lambda t: 1e-5 + 0 * t, lambda t: 1e-5 + 0 * t)
+    time = data["time"]
+    data["hold_a"] = staircase(time, 10e-6, -3e-6, 50e-6)
+    data["hold_b"] = staircase(time, 0.0, 2e-6, -40e-6)
+    values = drift.figures(data)
+    assert values["hold_a_uv"] == pytest.approx(-3.0, abs=0.05)
+    assert values["hold_b_uv"] == pytest.approx(2.0, abs=0.05)
+
+
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError):
         drift.figures(run(lambda t: 0 * t + 1e-5, lambda t: 0 * t + 1e-5, stop=600e-6))
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "drift.dat").write_text("time vout va vb\n0 0 0 nan\n1e-8 0 0 0\n")
+    (tmp_path / "drift.dat").write_text("time vout va vb hold_a hold_b\n0 0 0 nan 0 0\n1e-8 0 0 0 0 0\n")
     assert measure.report("drift", "drift.dat", drift.COLUMNS, drift.figures, ["x", str(tmp_path)]) == 1
 
 
