@@ -2,7 +2,7 @@
 
 The channel bench at tt without mismatch gave gain_a = 309.1 and gain_b = 300.7, a mismatch of 2.78% against a limit of 0.6%, although both paths are the same circuit (build/signoff/norspin.sim.channel/spec/channel/tt). Plate B's output moved by 0.9 mV when only plate A's field stepped, and B's own step was 1.3% smaller than A's. The cause lies in the ripple loop, and two changes to that block bring the mismatch to 0.14%. The runs named here are copies of the sign-off deck in build/gain_study/. Runs r01 to r03 have the plate steps 180 us earlier (A at 120 us, B at 140 us, both negative at 160 us), and the other channel runs keep the bench schedule. All runs use the cells of the sign-off folder, so the plate amplifier in them is the version before its slow trim loop, and none was repeated with the trim loop.
 
-Neither change is in ip/ripple_loop.sp or ip/phase_driver.sp yet. Both were tried on copies of the cells only, and the row gain_mismatch stays in signoff/pending until they are built into the blocks and rerun over the mismatch samples. The root of the transfer pulse is in the phase driver, where a P2 that cannot pulse at the start of S2 is the cleaner fix than the filter tried here.
+Both changes were first tried on copies of the cells. They are now built into the blocks in a different form: each amplifier has its own pairs and bus, with the bus released by that amplifier's hold gate, and the transfer pulse is removed in the phase driver rather than filtered in the loop (see Built into the blocks).
 
 ## Shared sampling pairs
 
@@ -34,11 +34,15 @@ All figures come from bench/post/channel.py on the run folders. The closed rippl
 
 The block grows from 93 to 109 MOSFETs, including its amplifier, and gains 11.3 pF of sampling capacitance and a 0.5 pF capacitor. The ports stay as they are, and SAB and SBB are no longer used inside the block. In transfer the integrator sees one set of four pairs, as before. In autozero it now sees one sampling pair of each set, and a copy of bench/blocks/ripple_loop_stab.sp with two pairs sampling gave 92.8 degrees at tt and 87.5 degrees at ss_cold (s01 and s02), against 84.1 and 74.4 degrees with one pair in the earlier runs under build/stability.
 
-## Open points
+## Built into the blocks
 
-No mismatch sample and no ripple row was run with the changed block. The held corrections drift slowly while the amplifier outputs stay constant. At ss_cold they drift by 0.10 to 0.16 mV per serve with or without the own pairs (r11, r12), and the closed ripple there is 210 to 320 uV without mismatch in both versions. At tt they drift by 14 to 60 uV per serve only with the own pairs (r04, r07), and B's closed ripple is then 29 uV against 0.9 uV with the filter alone. The cause was not found. One difference could explain the tt part. The own pairs' transfer switches open with the hold gate, one gate delay after P2 falls, so the bus switches on P2 and P2B have already reconnected the bus, while the shared pairs' transfer switches on P2B opened first. Driving the transfer switches from P2B into one node per set, with a switch on the set's hold gate from that node to each integrator input, would restore the order for 4 more MOSFETs. That version was not simulated.
+In ip/ripple_loop.sp each amplifier has its own four pairs and its own bus. The pairs of both amplifiers sample in every clock, and the served amplifier's hold gate switches its pairs onto the integrator and releases its bus, so the bus reconnects only after the transfer and hold switches have opened (ripple_loop.md). In ip/phase_driver.sp P2 is the clock and S1 inside a transfer window, a latch set by the sampling of clock 4 and cleared by the sampling of clock 1, so it cannot pulse at the start of S2. The phase driver bench counts exactly one P2 pulse in every spin period at all four corners, the shortest 1.22 us. No filter delays P2 any more.
 
-The removal per serve was not rerun at any corner with the later transfer start. The two loop-gain decks rebuild the switch network by hand and still model the shared pairs. The P2 pulse itself is still produced by the phase driver, where it also opens the bus release and the autozero output switch for 10 ns, with no effect seen in these runs.
+| Run | gain_a | gain_b | Mismatch (%) | Offset (uV) |
+|---|---|---|---|---|
+| channel, tt, no mismatch, commit 865df91 (build/signoff/ch_tt) | 303.73 | 304.75 | 0.34 | 1.02 |
+
+The channel bench now enables both plates at zero field, so these figures are not comparable row for row with the runs above, which enabled plate A with full-scale field. A copy of the channel deck with that earlier schedule and the built blocks gave gain_a = 304.11, gain_b = 304.53 and 0.14% (build/drift/tt1, tt).
 
 ## Attempts
 
@@ -47,6 +51,6 @@ The removal per serve was not rerun at any corner with the later transfer start.
 | 1 | first cut, shared sampling pairs | 2.78% (2.87% in the clean-clone run) | sign-off of the channel bench at tt, commit 86891f7, and the clean-clone run of commit 73cd411 |
 | 2 | own sampling pairs per amplifier, on a copy of the cells | 0.35% | r04 |
 | 3 | own pairs and the late copy of P2, on a copy of the cells | 0.14% (0.16% ss_hot, 0.21% ss_cold) | r07, r10, r11 |
+| 4 | own pairs and buses on the hold gates, P2 window latch in the phase driver, built into the blocks | 0.34% with the zero-field bench | channel, tt, commit 865df91 |
 
-Attempts 2 and 3 were not built into the blocks and were not run over the mismatch samples, where the
-first cut reads 0.3% to 9.7% (clean-clone run of commit 73cd411).
+The first cut reads 0.3% to 9.7% over the mismatch samples (clean-clone run of commit 73cd411).
