@@ -68,3 +68,20 @@ The figure is the held drift, times the output ripple per volt of correction (k,
 | ss_cold | sc4 | 1.89 | 2.71 | 1.02 | 5.0 | 10 |
 
 The loop removes 102% to 112% of the ripple in each serve at tt and ss_cold in the channel, more than the 40% to 90% that the plan allows and the 60% that the block bench with its stand-ins gives. The amplifier's correction gain in the channel is higher than the stand-in's 51/40.
+
+## 1 ms record
+
+`make drift` runs bench/drift.sp, the channel at zero field on both plates with no steps, to 1 ms at tt, ss_cold and ff at 1.98 V and 80 C (bench/records.toml, outside CI), and bench/post/drift.py prints the 200 kHz amplitude of each amplifier's output in every 10 us window of 250-300, 500-550 and 950-1000 us, with the largest change of each held correction between its serves from 250 us on. The figures below are from the run of commit 3506894 (build/signoff/records.sim.drift), schematic, without mismatch.
+
+| Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Growth A / B | Held drift A / B (uV per 20 us) |
+|---|---|---|---|---|
+| tt | 20.8 / 296 / 189 | 20.9 / 301 / 191 | 9.1 / 9.1 | 2.5 / 2.7 |
+| ss_cold | 201 / 207 / 205 | 201 / 205 / 206 | 1.02 / 1.02 | -1.6 / -1.6 |
+
+At ss_cold nothing grows, but the windowed ripple sits near 200 uV in the windows between a serve and the next one, the lag of the loop behind the amplifiers' own drift. At tt the ripple is 10 to 21 uV up to 500 us, with both corrections stepping by +10 uV per serve. Near 505 us both amplifiers at once began to drift the other way, each serve then moved the correction by -48 uV, and the ripple rose to 120 to 300 uV. Another change followed near 975 us. Both held corrections moved by at most 2.7 uV between serves over the whole run, so the growth is not a drift of the held correction. It is the loop following a plate amplifier offset whose rate of change itself changes, in both amplifiers alike.
+
+## Open points
+
+The plate amplifiers' output offset drifts by 2 uV/us at tt and 11 uV/us at ss_cold, and its rate changes over the 1 ms run. Plate currents, the amplifiers' trim node and the summer output stay constant while it does (sc3, sc4, tt1). Its source in plate_amp was not looked for here. Until it is removed, the closed-loop ripple floor at ss_cold is about ten times the 20 uV budget, and a faster loop (a larger removal fraction) would not help, since the removal is already about 1 in the channel.
+
+The block bench bench/blocks/ripple_loop_tb.sp, which gave a removal of 0.60 to 0.61 per serve with its stand-ins on the first cut, has not been rerun with the own pairs.
