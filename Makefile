@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl layout extract channel bench test signoff check clean
+.PHONY: all setup rtl layout extract channel bench drift test signoff check clean
 
 all: rtl
 
@@ -31,6 +31,10 @@ channel: setup rtl extract
 
 bench: rtl extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the channel held at zero field for 1 ms at three corners, about 25 CPU-minutes each; not in CI
+drift: setup rtl
+	signoff sim bench/records.toml drift -j 2
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
