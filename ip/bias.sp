@@ -5,11 +5,12 @@ xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
 
 * reference, 10 uA in
-* 4/2: 0.2 V overdrive, long for output resistance
-xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, 0.2 V overdrive
+* The copies' drains sit at the pmos rails, 0.33 V at ss_cold against the diode's 0.8 V,
+* so all three are long to keep that difference from moving their current
+xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA diode, long against drain voltage
 xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the reference off
-xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference
-xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference
+xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
 
 * pmos rails, unit 8.6/1 carries 10 uA at 0.2 V overdrive
 xdiode x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
@@ -30,10 +31,12 @@ xibr ybr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 
 xibrc IBR vbpc ybr VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 
 * plate sources, 50 units for 0.5 mA
-xplatea ypa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 units
-xplateac IPLATEA vbpc ypa VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascodes
-xplateb ypb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 units
-xplatebc IPLATEB vbpc ypb VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascodes
+* One 430 um finger carried 47 units' current, since the kit bins on finger width,
+* so each source is drawn as 50 fingers of the unit's width
+xplatea ypa vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 nf=50 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit fingers
+xplateac IPLATEA vbpc ypa VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 nf=50 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascode fingers
+xplateb ypb vbp VDD VDD sky130_fd_pr__pfet_01v8 w=430 l=1 nf=50 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit fingers
+xplatebc IPLATEB vbpc ypb VDD sky130_fd_pr__pfet_01v8 w=430 l=0.5 nf=50 ad=124.7 as=124.7 pd=860.58 ps=860.58 $ 50 unit cascode fingers
 
 * stimulus sources, 1/1024 of the plate current
 * 2/5.12 rather than a narrow unit, whose width effect doubles the current
@@ -43,7 +46,7 @@ xstimsrcb STIMSRCB vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.5
 * stimulus sinks, weak inversion so they hold 0.14 V
 * 200/4 diode at 10 uA sits near threshold; each sink is 1/20.48 of it
 xstimref vbns vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
-xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA
+xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA
 xstimsnka STIMSNKA vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
 xstimsnkb STIMSNKB vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
 xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the sinks off
@@ -56,7 +59,7 @@ xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf
 
 * ready, 10 uA against 5 uA into 5 pf: about 1 us after the rails are up
 xrdysrc rdyc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
-xrdysnk rdyc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a reference
+xrdysnk rdyc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a reference
 xrdyoff rdyc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay
 xcrdy rdyc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, about 1 us
 xrdy1p rdyb rdyc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter

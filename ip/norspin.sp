@@ -6,11 +6,11 @@ xdrive CLK S1 S2 S3 S4 C1 C2 SELA SELB sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b 
 + p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb VDD VSS phase_driver
 
 * plate a
-xspina PA1 PA2 PA3 PA4 iplatea senpa senna stimsrca stimsnka STIM POL sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch2 VDD VSS spin_matrix
+xspina PA1 PA2 PA3 PA4 iplatea senpa senna stimsrca stimsnka STIM POL sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 VDD VSS spin_matrix
 xampa senpa senna ap an ha1t ha1b ha2t ha2b vcm iba INIT ch1 ch1b ch2 ch2b db dbb VDD VSS plate_amp
 
 * plate b
-xspinb PB1 PB2 PB3 PB4 iplateb senpb sennb stimsrcb stimsnkb STIM POL sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch2 VDD VSS spin_matrix
+xspinb PB1 PB2 PB3 PB4 iplateb senpb sennb stimsrcb stimsnkb STIM POL sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 VDD VSS spin_matrix
 xampb senpb sennb bp bn hb1t hb1b hb2t hb2b vcm ibb INIT ch1 ch1b ch2 ch2b db dbb VDD VSS plate_amp
 
 xsum ap an bp bn OUTP OUTN vcm ibs VDD VSS summer

@@ -1,4 +1,4 @@
-.subckt spin_matrix P1 P2 P3 P4 IPLATE SENP SENN STIMSRC STIMSNK STIM POL SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 CH1 CH2 VDD VSS
+.subckt spin_matrix P1 P2 P3 P4 IPLATE SENP SENN STIMSRC STIMSNK STIM POL SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 VDD VSS
 
 * bias in, plate terminals sit at 0.1 to 0.8 V so nfets pass the top too
 * 60/0.15: about 40 ohm at ss_hot with 0.75 V on the source
@@ -15,7 +15,7 @@ xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=
 xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ohm, 5 mV at 0.5 mA
 
 * sense pair, swapped in s2 and s4
-* 10/0.15: under 100 ohm, so the stimulus current drops little across it
+* 10/0.15: under 100 ohm
 xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
 xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
 xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
@@ -38,11 +38,17 @@ xpolsy snkon polb stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xpolcx snkon POL stimx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
 xpolcy srcon POL stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
 
-* stimulus chopper, hall sign on the active pair
-xchopxp stimx CH1 SENP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xchopyn stimy CH1 SENN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xchopxn stimx CH2 SENN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xchopyp stimy CH2 SENP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+* stimulus steering onto the plate terminals of the active sense pair
+* In spin phase k a positive hall voltage raises terminal k+1 against k-1, so stimx goes to k+1.
+* The sense switches then carry no stimulus current, which through them added 22% to 33%.
+xsteerx1 stimx SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteery1 stimy SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteerx2 stimx SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteery2 stimy SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteerx3 stimx SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteery3 stimy SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteerx4 stimx SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteery4 stimy SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
 
 * wire loads
 cwire1 P1 VSS 20f

@@ -25,7 +25,7 @@ vm1 q1 t1 0
 vm2 q2 t2 0
 vm3 q3 t3 0
 vm4 q4 t4 0
-xsm q1 q2 q3 q4 ipa senp senn stsrca stsnka stim pol sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch2 vdd 0 spin_matrix
+xsm q1 q2 q3 q4 ipa senp senn stsrca stsnka stim pol sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 vdd 0 spin_matrix
 xsnkb stsnkb 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
 cinp senp x 5.5p
 cinn senn x 5.5p
