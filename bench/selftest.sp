@@ -12,18 +12,16 @@ norspin self-test, healthy and with the stimulus line held low
 vvdd vdd 0 {vdd}
 ven en_i 0 pwl(0 0 2n {vdd})
 ren en_i en 1k
-vhalla ha 0 0
-vhallb hb 0 0
+* hall voltage on both plates, volts
+.param hall=0
+vhalla ha 0 {hall}
+vhallb hb 0 {hall}
 
 * healthy test from 200 us; from 378 us the bench holds stim low and tests again at 390 us
 vtest test_i 0 pwl(0 0 200u 0 200.002u {vdd} 376u {vdd} 376.002u 0 390u 0 390.002u {vdd})
 rtest test_i test 1k
 vholdforce hold_force_a 0 0
 vstimallow stim_allow_a 0 pwl(0 {vdd} 378u {vdd} 378.002u 0)
-
-* gear integration: trapezoidal steps across the balanced latch ring instead of regenerating,
-* which with the coarse steps of this bench gave wrong comparator decisions 75 mV from the threshold
-.option method=gear
 
 .save v(outp) v(outn) v(pass) v(strobe) v(stim) v(test)
 

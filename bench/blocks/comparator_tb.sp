@@ -32,15 +32,13 @@ rstb stb0 stb 1k
 
 xc inp inn thp thn pol stb cmp vdd 0 comparator
 
-* The latch nodes carry a few femtofarads. With the default charge tolerance
-* the step control accepts long steps through the balanced point of the
-* latch, where trapezoidal integration then rings instead of regenerating.
-.option chgtol=1e-18 trtol=1
+* the whole-channel benches' integration settings: trapezoidal, default tolerances, 100 ns step limit
+.option method=trap trtol=7
 ccmp cmp 0 10f
 
 .control
 set num_threads=1
-tran 2n 155u 0 20n
+tran 2n 155u 0 100n
 meas tran vsup avg v(vdd) from=0 to=155u
 let half = vsup/2
 let th = v(thp) - v(thn)
