@@ -44,5 +44,10 @@ meas tran vs2s avg vs from=23u to=24.9u
 meas tran vs1p avg vs from=30.5u to=32.4u
 meas tran vcmsen avg v(senp) from=10.5u to=12.4u
 meas tran vtop max v(ipa) from=10u to=20u
+meas tran vterm max v(q1) from=10u to=20u
+let vdsmain = v(vdd) - v(xbias.ypa)
+let vdscasc = v(xbias.ypa) - v(ipa)
+meas tran vdsmainmin min vdsmain from=10u to=20u
+meas tran vdscascmin min vdscasc from=10u to=20u
 .endc
 .end

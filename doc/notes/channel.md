@@ -4,11 +4,39 @@ These notes cover the bias block, the spinning matrix, the phase driver, the ben
 
 ## Bias, matrix and phase driver
 
-The bias block mirrors the 10 uA reference into cascoded PMOS rails. A unit of 8.6/1 um carries 10 uA, the plate sources are 50 units and every analog block receives one unit into its own NMOS diode. VCM is a 2 x 20 kOhm res_high_po divider with 5 pF, so it must only carry gate loads. READY rises when a 10 uA copy has charged 5 pF against a 5 uA sink, about 2 us after the rails are up (bench/blocks/bias_tb.sp at tt, ss_cold, ss_hot and ff_cold).
+The bias block mirrors the 10 uA reference into cascoded PMOS rails. The reference diode and its two NMOS copies that feed the PMOS rails are 20/8 um. A PMOS unit of 8.6/1 um carries 10 uA, each plate source is 50 fingers of the unit's width, and every analog block receives one unit into its own NMOS diode. VCM is a 2 x 20 kOhm res_high_po divider with 5 pF, so it must only carry gate loads. READY rises when a 10 uA copy has charged 5 pF against a 5 uA sink, about 2.3 us after EN (bench/blocks/bias_tb.sp at tt, ss_cold, ss_hot and ff_cold).
+
+The plate current, averaged over a spin period of bench/blocks/front_end_tb.sp, is within 1.3% of 0.5 mA at every corner:
+
+| Corner | Plate current before (mA) | After (mA) | Stimulus source (uA) | Stimulus sink (uA) |
+|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 0.466 | 0.499 | 0.503 | 0.488 |
+| ss_hot, 1.62 V, 80 C | 0.469 | 0.498 | 0.499 | 0.482 |
+| ss_cold, 1.62 V, -40 C | 0.452 | 0.494 | 0.516 | 0.470 |
+| ff_cold, 1.98 V, -40 C | 0.461 | 0.499 | 0.516 | 0.495 |
+
+The before column is commit ccff5fe and the others are commit 82cf5d5. The source and sink currents come from bench/blocks/bias_tb.sp. At ss_hot the plate terminals reach 0.70 V and the source output 0.77 V, and the plate source still keeps at least 0.26 V across its mirror device and 0.58 V across its cascode (bench/blocks/front_end_tb.sp, ss_hot).
 
 All 16 matrix switches are NMOS, because every plate terminal stays below 0.8 V. The bias pairs are driven by the spin phases stretched at their end by an RC of 100 kOhm and 0.5 pF. bench/blocks/phase_driver_tb.sp measured a stretch of 38 ns at tt, 53 ns at ss_cold and 26 ns at ff_cold. That is outside the planned 30 to 40 ns at both cold corners, but it still covers the 20 ns gap and ends well inside the 150 ns deadband, which is what the plate current needs. The lowest plate current over a spin period was 0.44 mA at tt and 0.43 mA at ss_cold (bench/blocks/front_end_tb.sp), so the plate never collapses in a gap.
 
+In self-test, each matrix steers its plate's stimulus source and sink onto the two plate terminals of the active sense pair, on the plate side of the sense switches. In spin phase k a positive Hall voltage raises terminal k+1 against terminal k-1, so with POL low the source goes to terminal k+1 and the sink to terminal k-1, and POL exchanges them. Eight 1/0.15 um switches driven by the sense drives do the steering. The sense switches carry no stimulus current, so the stimulus voltage is the mean of the source and sink currents times the plate's own 1 kOhm sense resistance. A difference between source and sink current leaves through the grounded bias terminal, which is symmetric to both sense terminals, and adds no differential voltage.
+
+bench/stimulus.sp runs the bias, the phase driver and both matrices with both plate models and 5.1 pF on each sense node in place of the amplifiers. Its post script demodulates the sense voltage with the chopper sign over the conducting part of each clock and takes half the difference between POL low and POL high. It signs the result by the response of the same plates to 1 mV of Hall voltage, so a stimulus of the wrong sign reads negative.
+
+| Corner | Stimulus at the amplifier input (mV) | Specified (mV) | Error |
+|---|---|---|---|
+| tt | 0.502 | 0.49 | 2.3% |
+| ss_hot | 0.684 | 0.67 | 2.1% |
+| ss_cold | 0.263 | 0.26 | 1.0% |
+| ff_cold | 0.268 | 0.26 | 3.2% |
+
+These are the stimulus bench at commit 82cf5d5, with both plates alike. The row plate_stimulus holds the error within 10% at every corner.
+
 ## Failures met
+
+**Plate current 7% low.** The plate current was 0.466 mA at tt and 0.452 to 0.469 mA at the other corners (bench/blocks/front_end_tb.sp, commit ccff5fe). It was flat against the plate voltage from 0 V to 1 V, so the cascode and the switch drops were not the cause. Two errors added up. Each plate source was one 430 um wide device, and the kit bins and sets its threshold by finger width, so it carried 47 units' current instead of 50 at the unit's gate voltage. The 4/2 um NMOS copies that feed the PMOS rails also sat with their drains at the rail voltage, 0.33 V at ss_cold against 0.8 V on the reference diode, which cost 1% at tt and 4% at ss_cold. The plate sources are now drawn as 50 fingers of the unit's width with nf=50, and the reference and its copies are 20/8 um, which leaves 0.5% at ss_cold. The stimulus sink diode was given 20 fingers for the same reason. Figures are in the table above.
+
+**Stimulus 22% to 33% high.** The stimulus entered at SENP and SENN, so its current also crossed the two sense switches. The self-test bench read 598 uV input-referred at tt, 843 uV at ss_hot, 345 uV at ss_cold and 316 uV at ff_cold (clean-clone run of commit 73cd411), and 597 uV at tt again at commit ccff5fe. It now enters at the plate terminals of the active sense pair, as described above, and comes out within 3.2% of the specified levels (stimulus bench, commit 82cf5d5).
 
 **Stimulus twice the planned value.** With 2/0.15 um sense switches the stimulus delivered at 27 C was 0.96 mV, not 0.49 mV (bench/blocks/front_end_tb.sp, tt). The stimulus current also flows through the two sense switches, whose 480 Ohm each added as much as the plate. The sense switches are now 10/0.15 um, and the delivered stimulus is 0.58 mV at tt, 0.33 mV at ss_cold and 0.82 mV at ss_hot.
 
