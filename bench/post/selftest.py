@@ -11,11 +11,15 @@ import measure  # noqa: E402
 GAIN = 600
 
 # windows and instants, seconds
-BEFORE = (190e-6, 200e-6)
-HEALTHY = (200e-6, 376e-6)
-HEALTHY_PASS = 375e-6
-AFTER = (378e-6, 388e-6)
-OPEN = (390e-6, 566e-6)
+EARLIER = (60e-6, 70e-6)
+BEFORE = (70e-6, 80e-6)
+HEALTHY = (80e-6, 256e-6)
+HEALTHY_PASS = 255e-6
+AFTER = (258e-6, 268e-6)
+OPEN = (270e-6, 446e-6)
+
+# largest change of the output mean between the two windows before the test, volts
+SETTLED = 1e-3
 
 
 def rising_edges(time, value, threshold, start, stop):
@@ -41,6 +45,9 @@ def figures(data, vdd):
         raise measure.MeasureError(f"test with the stimulus held low strobed {len(open_strobes)} times, not twice")
 
     baseline = measure.mean(time, vout, *BEFORE)
+    drift = baseline - measure.mean(time, vout, *EARLIER)
+    if abs(drift) > SETTLED:
+        raise measure.MeasureError(f"the output moved by {drift * 1e3:.3g} mV in the 10 us before the test")
     positive = measure.mean(time, vout, healthy_strobes[0] - 10e-6, healthy_strobes[0])
     negative = measure.mean(time, vout, healthy_strobes[1] - 10e-6, healthy_strobes[1])
     open_pass = data["pass"][(time >= OPEN[0]) & (time <= OPEN[1])]
