@@ -40,7 +40,7 @@ xpolcy srcon POL stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 
 * stimulus steering onto the plate terminals of the active sense pair
 * In spin phase k a positive hall voltage raises terminal k+1 against k-1, so stimx goes to k+1.
-* The sense switches then carry no stimulus current, which through them added 22% to 33%.
+* The sense switches carry no stimulus current this way.
 xsteerx1 stimx SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
 xsteery1 stimy SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
 xsteerx2 stimx SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp

@@ -50,7 +50,7 @@ These are the stimulus bench at commit 82cf5d5, with both plates alike. The row 
 
 **Icarus cannot follow a rejected time step.** A supply collapse with EN high made ngspice reject a step and move back in time, and the Icarus co-simulation stopped with a time-reversal error (bench/startup.sp, tt). The start-up bench now ramps the supply up from zero first and then toggles EN, so the supply only ever rises.
 
-**Comparator decisions under coarse steps.** With trtol 7 and a 100 ns step limit, trapezoidal integration rings across the balanced point of the StrongARM latch, and the comparator's own bench gave 7 wrong decisions in 8 (bench/blocks/comparator_tb.sp rerun with those settings, tt). Gear integration gave none, at 33% more CPU time on a channel slice than trapezoidal. The self-test bench uses gear; the channel bench, which never strobes, keeps trapezoidal.
+**Comparator decisions under coarse steps.** With trtol 7 and a 100 ns step limit, trapezoidal integration rang across the balanced point of the StrongARM latch, and the comparator's own bench gave 7 wrong decisions in 16 checks (bench/blocks/comparator_tb.sp rerun with those settings, tt). The self-test bench then used gear integration, which cost 1.9 times the CPU time of trapezoidal steps on a 40 us slice of that bench at tt. The comparator now has 0.2 pF on its integration nodes and 0.5 pF on its latch nodes, which keeps regeneration in reach of step control, and its bench decides correctly at all four corners under the whole-channel settings. The self-test bench has dropped gear. The details are in comparator.md.
 
 **Run time.** The XSPICE bridges make ngspice set trtol to 1 for the whole circuit. A 50 us slice of the channel at tt took 195 CPU-s with 20 ns steps and 155 CPU-s with a 100 ns step limit. Setting xtrtol to 7 restores the normal truncation control and the slice took 63 CPU-s (build/dev/opt runs of the channel deck cut to 50 us, tt). The channel has about 420 MOSFETs against a budget of 250.
 
