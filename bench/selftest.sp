@@ -17,12 +17,11 @@ ren en_i en 1k
 vhalla ha 0 {hall}
 vhallb hb 0 {hall}
 
-* healthy test from 80 us; from 258 us the bench holds stim low and tests again at 270 us
-* INIT ends near 23 us, and the post script checks that the output has settled before the test
-vtest test_i 0 pwl(0 0 80u 0 80.002u {vdd} 256u {vdd} 256.002u 0 270u 0 270.002u {vdd})
+* healthy test from 200 us; from 378 us the bench holds stim low and tests again at 390 us
+vtest test_i 0 pwl(0 0 200u 0 200.002u {vdd} 376u {vdd} 376.002u 0 390u 0 390.002u {vdd})
 rtest test_i test 1k
 vholdforce hold_force_a 0 0
-vstimallow stim_allow_a 0 pwl(0 {vdd} 258u {vdd} 258.002u 0)
+vstimallow stim_allow_a 0 pwl(0 {vdd} 378u {vdd} 378.002u 0)
 
 .save v(outp) v(outn) v(pass) v(strobe) v(stim) v(test)
 
@@ -30,7 +29,7 @@ vstimallow stim_allow_a 0 pwl(0 {vdd} 258u {vdd} 258.002u 0)
 set num_threads=1
 * the bridges would force trtol to 1 for every device, which triples the run time
 set xtrtol=7
-tran 20n 446u 0 100n
+tran 20n 566u 0 100n
 let vout = v(outp) - v(outn)
 let pass = v(pass)
 let strobe = v(strobe)

@@ -18,18 +18,18 @@ def pulse(time, edges, width=2.5e-6):
     return value
 
 
-def record(healthy_pass=True, open_pass=False, strobes=(168.75e-6, 251.25e-6, 358.75e-6, 441.25e-6), earlier=0.0):
-    time = np.arange(0, 446e-6 + 1e-9, 20e-9)
+def record(healthy_pass=True, open_pass=False, strobes=(288.75e-6, 371.25e-6, 478.75e-6, 561.25e-6), earlier=0.0):
+    time = np.arange(0, 566e-6 + 1e-9, 20e-9)
     vout = np.zeros_like(time)
-    vout[time < 70e-6] = earlier
-    vout[(time > 90e-6) & (time < 170e-6)] = 0.3
-    vout[(time > 172e-6) & (time < 252e-6)] = -0.2
-    vout[(time > 256e-6) & (time < 270e-6)] = 0.01
+    vout[time < 190e-6] = earlier
+    vout[(time > 210e-6) & (time < 290e-6)] = 0.3
+    vout[(time > 292e-6) & (time < 372e-6)] = -0.2
+    vout[(time > 376e-6) & (time < 390e-6)] = 0.01
     passed = np.zeros_like(time)
     if healthy_pass:
-        passed[(time > 253.75e-6) & (time < 256e-6)] = VDD
+        passed[(time > 373.75e-6) & (time < 376e-6)] = VDD
     if open_pass:
-        passed[(time > 443.75e-6)] = VDD
+        passed[(time > 563.75e-6)] = VDD
     return {"time": time, "vout": vout, "pass": passed, "strobe": pulse(time, strobes),
             "stim": np.zeros_like(time), "test": np.zeros_like(time)}
 
@@ -51,9 +51,9 @@ def test_failures_are_reported():
 
 def test_missing_strobe_fails():
     with pytest.raises(measure.MeasureError):
-        selftest.figures(record(strobes=(168.75e-6, 251.25e-6, 358.75e-6)), VDD)
+        selftest.figures(record(strobes=(288.75e-6, 371.25e-6, 478.75e-6)), VDD)
     with pytest.raises(measure.MeasureError):
-        selftest.figures(record(strobes=(168.75e-6, 358.75e-6, 441.25e-6)), VDD)
+        selftest.figures(record(strobes=(288.75e-6, 478.75e-6, 561.25e-6)), VDD)
 
 
 def test_unsettled_output_fails():

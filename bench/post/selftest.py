@@ -11,12 +11,12 @@ import measure  # noqa: E402
 GAIN = 600
 
 # windows and instants, seconds
-EARLIER = (60e-6, 70e-6)
-BEFORE = (70e-6, 80e-6)
-HEALTHY = (80e-6, 256e-6)
-HEALTHY_PASS = 255e-6
-AFTER = (258e-6, 268e-6)
-OPEN = (270e-6, 446e-6)
+EARLIER = (180e-6, 190e-6)
+BEFORE = (190e-6, 200e-6)
+HEALTHY = (200e-6, 376e-6)
+HEALTHY_PASS = 375e-6
+AFTER = (378e-6, 388e-6)
+OPEN = (390e-6, 566e-6)
 
 # largest change of the output mean between the two windows before the test, volts
 SETTLED = 1e-3
