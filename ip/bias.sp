@@ -46,7 +46,7 @@ xstimsrcb STIMSRCB vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=5.12 ad=0.58 as=0.5
 * stimulus sinks, weak inversion so they hold 0.14 V
 * 200/4 diode at 10 uA sits near threshold; each sink is 1/20.48 of it
 xstimref vbns vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
-xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA
+xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA, fingers as wide as a sink
 xstimsnka STIMSNKA vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
 xstimsnkb STIMSNKB vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
 xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the sinks off

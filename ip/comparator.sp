@@ -51,13 +51,13 @@ xr4 DN CK VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58
 
 * latch node capacitance
 * The latch nodes alone hold a few femtocoulombs, below the simulator's charge tolerance, so its
-* step control let trapezoidal steps of tens of picoseconds ring across the balanced point and
+* step control let trapezoidal steps of 0.1 to 0.2 ns ring across the balanced point and
 * decide at random. These capacitors slow regeneration to a few nanoseconds and bring it in reach of
 * step control.
-xcdp VSS DP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xcdn VSS DN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF
-xclp VSS LP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xcln VSS LN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xcdp VSS DP sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, within step control
+xcdn VSS DN sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, within step control
+xclp VSS LP sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, within step control
+xcln VSS LN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, within step control
 
 * latch output inverters
 * They load both latch nodes alike whatever the held decision is. Fed
