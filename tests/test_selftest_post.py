@@ -18,9 +18,10 @@ def pulse(time, edges, width=2.5e-6):
     return value
 
 
-def record(healthy_pass=True, open_pass=False, strobes=(288.75e-6, 371.25e-6, 478.75e-6, 561.25e-6)):
+def record(healthy_pass=True, open_pass=False, strobes=(288.75e-6, 371.25e-6, 478.75e-6, 561.25e-6), earlier=0.0):
     time = np.arange(0, 566e-6 + 1e-9, 20e-9)
     vout = np.zeros_like(time)
+    vout[time < 190e-6] = earlier
     vout[(time > 210e-6) & (time < 290e-6)] = 0.3
     vout[(time > 292e-6) & (time < 372e-6)] = -0.2
     vout[(time > 376e-6) & (time < 390e-6)] = 0.01
@@ -53,3 +54,11 @@ def test_missing_strobe_fails():
         selftest.figures(record(strobes=(288.75e-6, 371.25e-6, 478.75e-6)), VDD)
     with pytest.raises(measure.MeasureError):
         selftest.figures(record(strobes=(288.75e-6, 478.75e-6, 561.25e-6)), VDD)
+
+
+def test_unsettled_output_fails():
+    assert selftest.figures(record(earlier=0.8e-3), VDD)["pass_healthy"] == 1
+    with pytest.raises(measure.MeasureError):
+        selftest.figures(record(earlier=1.2e-3), VDD)
+    with pytest.raises(measure.MeasureError):
+        selftest.figures(record(earlier=-1.2e-3), VDD)
