@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl layout extract channel bench drift test signoff check clean
+.PHONY: all setup rtl layout extract channel bench drift crossed test signoff check clean
 
 all: rtl
 
@@ -35,6 +35,12 @@ bench: rtl extract
 # the channel held at zero field for 1 ms at three corners, about 25 CPU-minutes each; not in CI
 drift: setup rtl
 	signoff sim bench/records.toml drift -j 2
+
+# the short benches once at the crossed corners, outside CI
+CROSSED_BENCHES = phase_driver stimulus stability noise comparator startup
+
+crossed: setup rtl extract
+	set -e; for bench in $(CROSSED_BENCHES); do signoff sim bench/crossed.toml $$bench -j 2; done
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

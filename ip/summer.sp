@@ -63,8 +63,8 @@ xrap AP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677 $ about 1 mohm, wide fo
 xrbp BP SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677 $ about 1 mohm, wide for matching
 xran AN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677 $ about 1 mohm, wide for matching
 xrbn BN SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=677 $ about 1 mohm, wide for matching
-xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4070 $ six times rin, 0.2% long for the finite loop gain
-xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4070 $ six times rin, 0.2% long for the finite loop gain
+xrfp FBN SUMP VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4002 $ 5.9 times rin, centres the channel gain at 600 at tt
+xrfn FBP SUMN VSS sky130_fd_pr__res_xhigh_po w=1.41 l=4002 $ 5.9 times rin, centres the channel gain at 600 at tt
 xcfp FBN SUMP sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pf, cancels the summing node's input capacitance
 xcfn FBP SUMN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pf, cancels the summing node's input capacitance
 

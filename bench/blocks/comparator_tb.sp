@@ -1,5 +1,4 @@
 comparator block bench: decisions 10 mV about the threshold in both polarities, trip points
-.include /tmp/hdr/tt.spice
 .include ../../ip/comparator.sp
 
 * supplies and threshold
