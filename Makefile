@@ -37,7 +37,7 @@ drift: setup rtl
 	signoff sim bench/records.toml drift -j 2
 
 # the short benches once at the crossed corners, outside CI
-CROSSED_BENCHES = phase_driver stimulus stability noise comparator startup
+CROSSED_BENCHES = bias phase_driver stimulus stability noise comparator
 
 crossed: setup rtl extract
 	set -e; for bench in $(CROSSED_BENCHES); do signoff sim bench/crossed.toml $$bench -j 2; done

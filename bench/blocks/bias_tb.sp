@@ -1,5 +1,4 @@
 bias block alone
-.include /tmp/hdr/tt.spice
 .include ../../ip/bias.sp
 vvdd vdd 0 {vdd}
 ven en_i 0 pwl(0 0 1u 0 1.002u {vdd})

@@ -1,0 +1,42 @@
+# Crossed corners
+
+The locked corners pair slow devices with slow passives and fast with fast. `make crossed` runs the short benches once, outside CI, at the crossings that the specification's ranges also allow: slow and cold with fast passives, fast and hot at the low supply with either passives, fast and hot at the high supply, and the skewed sf and fs processes at the temperature ends. The corners are defined in bench/crossed.toml. The figures below come from `signoff sim bench/crossed.toml BENCH -j 2` on main between commits 3f0c1a1 and 2090d7e (the stability figures from 2090d7e), with the plate amplifiers extracted and their units merged.
+
+| Corner | Process | Supply (V) | Temperature (C) | Passives |
+|---|---|---|---|---|
+| ss_cold_fast_rc | ss | 1.62 | -40 | low |
+| ff_hot_low | ff | 1.62 | 80 | high |
+| ff_hot_low_fast_rc | ff | 1.62 | 80 | low |
+| ff_hot | ff | 1.98 | 80 | low |
+| sf_cold | sf | 1.62 | -40 | typical |
+| fs_hot | fs | 1.62 | 80 | typical |
+
+## What failed, and the fix
+
+The ripple-loop integrator's autozero loop with no pair sampling had 36.7 degrees of phase margin at sf_cold and 41.6 degrees at ss_cold_fast_rc, below the 45 degrees that every loop must keep. Its dominant pole is set by the 1 pF capacitor on each integrator output, and with slow nfets and fast passives the pole moved too close to the second one. The capacitors are now 2 pF (ip/ripple_loop.sp). More capacitance costs margin in the transfer loop, where the 12 pF hold pair is the feedback: with 3 pF the transfer loop fell to 43.0 degrees at sf_cold, and 1.5 pF left the autozero loop at 43.8 degrees. With 2 pF the worst integrator loop keeps 45.7 degrees at sf_cold and 53.8 degrees at ss_cold_fast_rc, and the locked corners improve (74.6 degrees at tt, 68.0 at ss_cold). The sf_cold case stays as the closest figure in this record.
+
+## Figures
+
+| Corner | P2 pulses per spin period, shortest (us) | Bias stretch (ns) | Stimulus error (%) | Comparator wrong decisions | READY after EN (us) |
+|---|---|---|---|---|---|
+| ss_cold_fast_rc | 1, 1.221 | 33.9 | 0.98 | 0 | 2.13 |
+| ff_hot_low | 1, 1.221 | 54.3 | 2.45 | 0 | 2.29 |
+| ff_hot_low_fast_rc | 1, 1.221 | 33.2 | 2.45 | 0 | 2.12 |
+| ff_hot | 1, 1.221 | 29.0 | 3.90 | 0 | 2.22 |
+| sf_cold | 1, 1.221 | 39.2 | 3.94 | 0 | 2.12 |
+| fs_hot | 1, 1.221 | 47.1 | 0.48 | 0 | 2.29 |
+
+| Corner | Plate amplifier loop gain | Phase margin, plate amplifier / common mode (deg) | Summer / common mode (deg) | Integrator (deg) | Noise estimate (nV/rtHz) |
+|---|---|---|---|---|---|
+| ss_cold_fast_rc | 38.9 | 96.0 / 59.7 | 76.1 / 68.5 | 53.8 | 4.80 |
+| ff_hot_low | 25.1 | 95.7 / 49.7 | 81.4 / 73.4 | 78.9 | 7.25 |
+| ff_hot_low_fast_rc | 23.9 | 94.2 / 49.9 | 74.9 / 67.3 | 75.5 | 7.19 |
+| ff_hot | 30.5 | 93.5 / 46.5 | 75.1 / 66.8 | 75.3 | 7.00 |
+| sf_cold | 39.4 | 96.1 / 54.9 | 79.8 / 72.3 | 45.7 | 4.80 |
+| fs_hot | 23.5 | 95.5 / 55.4 | 78.7 / 70.1 | 77.4 | 7.25 |
+
+The comparator's trip points stay within 5 mV of the 75 mV threshold in both polarities at every crossing. The bias block's stimulus source and sink stay within 6% of 0.488 uA, and VCM sits at half the supply.
+
+## Open points
+
+The plate amplifier's loop gain falls to 23.5 to 25.1 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 1% there. The common-mode margin of the plate amplifier is 46.5 degrees at ff_hot, close to its limit. Neither is a failure of a row. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
