@@ -1,6 +1,6 @@
 # Crossed corners
 
-The locked corners pair slow devices with slow passives and fast with fast. `make crossed` runs the short benches once, outside CI, at the crossings that the specification's ranges also allow: slow and cold with fast passives, fast and hot at the low supply with either passives, fast and hot at the high supply, and the skewed sf and fs processes at the temperature ends. The corners are defined in bench/crossed.toml. The figures below come from `signoff sim bench/crossed.toml BENCH -j 2` on main between commits 3f0c1a1 and 2090d7e (the stability figures from 2090d7e), with the plate amplifiers extracted and their units merged.
+The locked corners pair slow devices with slow passives and fast with fast. `make crossed` runs the short benches once, outside CI, at the crossings that the specification's ranges also allow: slow and cold with fast passives, fast and hot at the low supply with either passives, fast and hot at the high supply, and the skewed sf and fs processes at the temperature ends. The corners are defined in bench/crossed.toml. The figures below come from `signoff sim bench/crossed.toml BENCH -j 2` on main, at commit 4e416de for the phase driver, stimulus and comparator, 90d6ae9 for the noise estimate and 2090d7e for stability and the bias block, with the plate amplifiers extracted and their units merged.
 
 | Corner | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
