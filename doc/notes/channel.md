@@ -32,6 +32,15 @@ bench/stimulus.sp runs the bias, the phase driver and both matrices with both pl
 
 These are the stimulus bench at commit 82cf5d5, with both plates alike. The row plate_stimulus holds the error within 10% at every corner.
 
+The self-test bench takes a Hall voltage on both plates as the parameter hall. At ss_cold, the corner with the smallest stimulus, the healthy test still passed and the open test still failed with +0.09 mV and with -0.09 mV (selftest bench with --at hall=9e-5 and hall=-9e-5, commit 890a165). The output just before each strobe was:
+
+| Hall voltage | Healthy, POL low (mV) | Healthy, POL high (mV) | Open, POL low (mV) | Open, POL high (mV) |
+|---|---|---|---|---|
+| +0.09 mV | +214.2 | -106.3 | +54.5 | +53.4 |
+| -0.09 mV | +106.0 | -214.5 | -53.9 | -54.5 |
+
+The threshold is 75 mV, so the narrowest margins are 31 mV in the healthy test and 21 mV in the open test.
+
 ## Failures met
 
 **Plate current 7% low.** The plate current was 0.466 mA at tt and 0.452 to 0.469 mA at the other corners (bench/blocks/front_end_tb.sp, commit ccff5fe). It was flat against the plate voltage from 0 V to 1 V, so the cascode and the switch drops were not the cause. Two errors added up. Each plate source was one 430 um wide device, and the kit bins and sets its threshold by finger width, so it carried 47 units' current instead of 50 at the unit's gate voltage. The 4/2 um NMOS copies that feed the PMOS rails also sat with their drains at the rail voltage, 0.33 V at ss_cold against 0.8 V on the reference diode, which cost 1% at tt and 4% at ss_cold. The plate sources are now drawn as 50 fingers of the unit's width with nf=50, and the reference and its copies are 20/8 um, which leaves 0.5% at ss_cold. The stimulus sink diode was given 20 fingers for the same reason. Figures are in the table above.
@@ -58,4 +67,15 @@ These are the stimulus bench at commit 82cf5d5, with both plates alike. The row 
 
 **Operating point out of range.** While EN is low the summer is unbiased, and the operating point search at ss_hot drove the voltage coefficient of a res_xhigh_po feedback resistor out of range. ngspice reported an error, so the self-test at ss_hot and one channel sample gave no value (sign-off run of commit 86891f7). The whole-channel benches now give the summing nodes a nodeset at VDD/2, and the clean-clone run of commit 73cd411 has no such error.
 
-**Self-test run time.** The self-test at ff_cold ran past the tool's default limit of a run (sign-off run of commit 86891f7). Its bench now allows 100 minutes. It took about 40 minutes in the clean-clone run of commit 73cd411.
+**Self-test run time.** The self-test at ff_cold ran past the tool's default limit of a run (sign-off run of commit 86891f7), and its bench was given 100 minutes. With gear integration it took 23.7 CPU-minutes at tt (commit ccff5fe) and about 40 at ff_cold (clean-clone run of commit 73cd411), against 10. Three attempts followed.
+
+| Attempt | Run | tt (CPU-min) | ss_cold (CPU-min) | ff_cold (CPU-min) |
+|---|---|---|---|---|
+| gear, 566 us, schematic amplifiers | commit ccff5fe | 23.7 | | about 40 |
+| trapezoidal, comparator capacitors, schematic amplifiers | commit e11ffae | 16.3 | | over 33, stopped |
+| test requested at 80 us, run of 446 us, extracted amplifiers | commit c4a020c | | 17.5, no strobe | |
+| trapezoidal, 566 us, extracted amplifiers | commit 890a165 | TTNEW | 16.4 and 19.3 | FFNEW |
+
+Dropping gear cut the run at tt by a third. Every run that finished passed the healthy test and failed the open one, except the third. That attempt moved the healthy test to 80 us and would have ended the run at 446 us, but the sequencer holds any request in its settling state for 64 clocks after INIT, so the healthy test began only at 183 us and never strobed (selftest bench at ss_cold with +0.09 mV, commit c4a020c). The bench is back at 200 us, shortly after that state ends. The ss_cold figures are the two runs with +0.09 mV and -0.09 mV of Hall voltage.
+
+The cold corners cost more per microsecond because Newton iterations rise at -40 C. A 12 us slice of the bench took 6.5 iterations per time point at tt, 6.6 at ff and 27 C, 9.1 at tt and -40 C and 13.5 at ff_cold (commit 82cf5d5), and neither reltol 5e-3, abstol 1e-10 nor vntol 1e-5 reduced the iteration count. Most time points sit within 100 ns of the bench phase edges, about 150 of them in each 2.5 us clock at tt. On the same ff_cold slice, the summer's eight res_xhigh_po resistors took 14% of the device load time (a copy with ideal resistors of the same values, used only to measure this).
