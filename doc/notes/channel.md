@@ -15,7 +15,7 @@ The plate current, averaged over a spin period of bench/blocks/front_end_tb.sp, 
 | ss_cold, 1.62 V, -40 C | 0.452 | 0.494 | 0.516 | 0.470 |
 | ff_cold, 1.98 V, -40 C | 0.461 | 0.499 | 0.516 | 0.495 |
 
-The before column is commit ccff5fe and the others are commit 82cf5d5. The source and sink currents come from bench/blocks/bias_tb.sp. At ss_hot the plate terminals reach 0.70 V and the source output 0.77 V, and the plate source still keeps at least 0.26 V across its mirror device and 0.58 V across its cascode (bench/blocks/front_end_tb.sp, ss_hot).
+The before column is commit ccff5fe and the others are commit 82cf5d5. The channel bench at tt read plate_ma = 0.4987 mA, gain 610.5 and an offset of 0.81 uV on the extracted amplifiers (commit 5944ae2). The source and sink currents come from bench/blocks/bias_tb.sp. At ss_hot the plate terminals reach 0.70 V and the source output 0.77 V, and the plate source still keeps at least 0.26 V across its mirror device and 0.58 V across its cascode (bench/blocks/front_end_tb.sp, ss_hot).
 
 All 16 matrix switches are NMOS, because every plate terminal stays below 0.8 V. The bias pairs are driven by the spin phases stretched at their end by an RC of 100 kOhm and 0.5 pF. bench/blocks/phase_driver_tb.sp measured a stretch of 38 ns at tt, 53 ns at ss_cold and 26 ns at ff_cold. That is outside the planned 30 to 40 ns at both cold corners, but it still covers the 20 ns gap and ends well inside the 150 ns deadband, which is what the plate current needs. The lowest plate current over a spin period was 0.44 mA at tt and 0.43 mA at ss_cold (bench/blocks/front_end_tb.sp), so the plate never collapses in a gap.
 
