@@ -66,7 +66,56 @@ The first sizing that met the loop gain left the output common mode 64 mV and 78
 
 **Recovery from forced states.** A scratch deck at tt with mismatch (seed 1, 16 instances with an intermediate trim sizing beside 12 of the earlier cell, INIT released at 5 us) put every new instance at 0.86 V to 0.92 V of output common mode, while one of 12 instances of the earlier cell stayed at 0.15 V and others reached 1.03 V. With all hold nodes at 0.6 V, 1.2 V, 0 V or 1.7 V the common mode stayed normal. Outputs forced to VDD recovered within 6 us and TRIM forced to VDD within 10 us. TRIM forced to 0 V, or outputs and folding nodes forced to 0 V, needed about 40 us, because the pull-up then charges the fully inverted capacitor alone. A hold pair set to vc = 1.2 V, far outside the design range, drove the OTA output to -0.88 V differential at 0.51 V common mode without a lock. The final sizing was not run in that deck.
 
+## Output offset drift at the spin edges
+
+In whole-channel runs with the loop held, the OTA output offset of both amplifiers moved at the same rate and without mismatch, by about 2 uV/us at tt and 11 uV/us at ss_cold, while the held corrections stayed constant. bench/blocks/plate_amp_drift.sp looks for the cause. It drives one amplifier through the real bias block, phase driver and spin matrix from the bench phases, with a plate at zero field, hold nodes fixed at 0.87 V and INIT released at 21.25 us, and it averages the OTA output offset (OP - ON) over whole spin periods. Its parameter senselate replaces the phase driver's sense drives by bench pulses that close 80 ns after the spin edge, when the outgoing bias pair has opened. The runs named fe_ in the table below come from scratch copies that differ from the committed deck only in how the sense drives are wired, and in the pseudo-resistors where the table says so. Rates are the change of the offset between the spin periods at 40 us and at 280 us (140 us where the run stops at 150 us).
+
+With a constant input the amplifier does not move. Driven from the block bench's ideal sources with 0.5 mV of DC input and equal hold nodes, OP - ON stayed at zero over 400 us at tt and ss_cold. A correction of 0.1 V on the hold nodes gave an offset of -248 mV that decayed at 1.4 uV/us, which is the pseudo-resistor time constant of about 0.18 s and nothing more.
+
+Behind the front end the input sees a glitch at every spin edge. The phase driver closes the incoming sense pair at the spin edge, while the outgoing bias pair stays on for its 30 to 40 ns stretch, and the incoming sense terminals are the outgoing bias terminals. For 17 ns at tt and 30 ns at ss_cold the amplifier input therefore carries half the plate drop, up to +-186 mV differential at ss_cold and +-352 mV at tt, with the sign alternating from clock to clock like a Hall signal. The OTA slews to its rails, one output reaching 45 mV at tt and 0 V at ss_cold, and XP - XN leaves virtual ground by up to 176 mV at ss_cold and 331 mV at tt. All of it happens inside the deadband, before the chopper closes.
+
+What moves afterwards is OP - ON, at the same rate in every later spin period. XP - XN and FP - FN averaged over spin periods, TRIM and the output common mode stay constant, and the well difference PRP - PRN moves by about 1 mV over 240 us. The offset left by the INIT release and the drift rate both depend on the simulator's tolerance. The charge that the four pseudo-resistor devices carry into XP and XN, integrated from their drain currents over whole spin periods, accounts for only -0.01 uV/us of the -1.94 uV/us seen at tt. With linear 1 TOhm resistors in place of the pseudo-resistors, a scratch copy that removes every junction and well from the input nodes except the INIT clamps, the drift was still -0.98 uV/us. The rest follows the simulator's tolerance and fell more than tenfold from reltol 1e-4 to 1e-5, so it is charge that the simulator does not conserve on the floating input nodes while they swing through the glitch. That is also why the rate changes from corner to corner and from bench to bench, and why it can change sign over a long run. The charge that really flows, about 0.2 uV per 20 us at tt, is far inside the Hold budget. When the sense pair closes after the bias pair has opened, the glitch and the drift both go, and the INIT release leaves well under a microvolt.
+
+| Run | Corner | Condition | Offset at 40 us (uV) | Offset at 280 us (uV) | Drift (uV/us) |
+|---|---|---|---|---|---|
+| fe_tt | tt | phase driver sense drives, default tolerances | -182.8 | -649.2 | -1.94 |
+| fe_tt_r4 | tt | as fe_tt, reltol 1e-4 | 11.1 | -286.3 | -1.24 |
+| fe_tt_r5 | tt | as fe_tt, reltol 1e-5, to 150 us | 8.5 | 16.8 at 140 us | +0.09 |
+| fe_tt_lin | tt | linear 1 TOhm resistors for the pseudo-resistors | -176.9 | -411.5 | -0.98 |
+| fe_tt_lin_r4 | tt | as fe_tt_lin, reltol 1e-4 | -2.3 | -154.2 | -0.63 |
+| fe_tt_sk | tt | sense closes 80 ns after the spin edge | 0.17 | 0.96 | +0.003 |
+| fe_sc | ss_cold | phase driver sense drives | -51.3 | 110.4 | +0.70 |
+| fe_sc_sk | ss_cold | sense closes 80 ns after the spin edge | -0.11 | -0.19 | -0.0003 |
+| plate_amp_drift.sp | ss_cold | senselate=0 | -215.9 | 17.5 | +0.97 |
+| plate_amp_drift.sp | ss_cold | senselate=1 | -0.10 | -0.19 | -0.0004 |
+| plate_amp_drift.sp | tt | senselate=0 | -25.7 | 23.7 | +0.21 |
+| plate_amp_drift.sp | tt | senselate=1 | 0.19 | 1.41 | +0.005 |
+
+The runs are on commit 9a25c7a with the schematic amplifier, and the scratch decks and their waveforms are in build/drift.
+
+The same change was tried in two copies of the channel deck at ss_cold (schematic amplifiers, the blocks of commit 9a25c7a, HOLD forced high from the start so that no serve ever happens, 300 us, build/drift/ch). The table gives the 200 kHz component of each amplifier's output, demodulated and averaged over the spin period from the time shown, and the correction held on A's hold capacitors, (HA1T - HA1B) - (HA2T - HA2B), averaged the same way.
+
+| Copy | A at 30 / 290 us (uV) | B at 30 / 290 us (uV) | Growth A, B (uV/us) | Held correction of A, change 30 to 290 us (uV) |
+|---|---|---|---|---|
+| phase driver sense drives | -227.8 / 678.3 | -226.2 / 676.8 | 3.49, 3.47 | -14.2 |
+| sense closes 80 ns after the spin edge | 0.12 / 3.12 | -0.15 / 2.71 | 0.012, 0.011 | below 0.01 |
+
+Two further copies ran the channel deck itself at ss_cold, with the loop closed from 60 us as the sign-off bench does and the first-cut ripple loop of that commit, and the channel's post script gave these figures, from one run each without mismatch.
+
+| Copy | ripple_a_open_mv | ripple_a_closed_uv | ripple_b_closed_uv | gain | offset_uv |
+|---|---|---|---|---|---|
+| phase driver sense drives | 0.238 | 14.73 | 14.69 | 612.86 | 0.76 |
+| sense closes 80 ns after the spin edge | 0.00044 | 0.31 | 0.32 | 612.47 | 0.0003 |
+
+Without the glitch and without mismatch the loop-open level is almost zero, so ripple_a_db and ripple_b_db lose their meaning there (3.0 dB and -11.3 dB), and the loop-open level in the first copy is the offset that the spin edges after the release leave.
+
+In the held copy with the phase driver's sense drives, A's hold pair also carries spikes of up to 1 mV at the spin edges, through the gates of the correction transconductor on the swinging folding nodes, and with the late sense close they stay within 0.1 uV. The 11 uV/us seen on the loop branch came from the extracted amplifiers and a different ripple loop, and it differs from the 3.5 uV/us here as the bench figures differ from each other.
+
+The cause is therefore outside the plate amplifier. The phase driver drives the sense switches of the spin matrix from the spin phases directly but stretches the bias drives past them, so the incoming sense pair closes while the outgoing bias pair still carries the plate current. Closing each sense pair only once the outgoing bias pair has opened, inside the deadband, removes the glitch. With a close at 80 ns after the spin edge the amplifier still has about 100 ns, nine time constants in the deadband, to settle before the chopper closes. The plate amplifier was not changed, since neither its pseudo-resistors nor its wells, clamps, chopper or trim carry the drift.
+
 ## Open points
+
+The drift at the spin edges needs a change of the sense drives in the phase driver, which was not made here. Until it is made, the windowed ripple of the channel carries the simulator's charge error as a drift of the amplifier offset. The drift bench was run on the schematic amplifier only, at tt and ss_cold, and the channel copies only at ss_cold.
 
 The sense devices work in weak inversion, so a large differential output pulls the output common mode down. With 0.4 V of differential output in the block bench at tt (after the vc step) it fell by 165 mV. At full-scale signal with the offset removed it is estimated at about 20 mV.
 
