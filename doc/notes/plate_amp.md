@@ -74,7 +74,7 @@ With a constant input the amplifier does not move. Driven from the block bench's
 
 Behind the front end the input sees a glitch at every spin edge. The phase driver closes the incoming sense pair at the spin edge, while the outgoing bias pair stays on for its 30 to 40 ns stretch, and the incoming sense terminals are the outgoing bias terminals. For 17 ns at tt and 30 ns at ss_cold the amplifier input therefore carries half the plate drop, up to +-186 mV differential at ss_cold and +-352 mV at tt, with the sign alternating from clock to clock like a Hall signal. The OTA slews to its rails, one output reaching 45 mV at tt and 0 V at ss_cold, and XP - XN leaves virtual ground by up to 176 mV at ss_cold and 331 mV at tt. All of it happens inside the deadband, before the chopper closes.
 
-What moves afterwards is OP - ON, at the same rate in every later spin period. XP - XN and FP - FN averaged over spin periods, TRIM and the output common mode stay constant, and the well difference PRP - PRN moves by about 1 mV over 240 us. The offset left by the INIT release and the drift rate both depend on the simulator's tolerance. The charge that the four pseudo-resistor devices carry into XP and XN, integrated from their drain currents over whole spin periods, accounts for only -0.01 uV/us of the -1.94 uV/us seen at tt. With linear 1 TOhm resistors in place of the pseudo-resistors, a scratch copy that removes every junction and well from the input nodes except the INIT clamps, the drift was still -0.98 uV/us. The rest follows the simulator's tolerance and fell more than tenfold from reltol 1e-4 to 1e-5, so it is charge that the simulator does not conserve on the floating input nodes while they swing through the glitch. That is also why the rate changes from corner to corner and from bench to bench, and why it can change sign over a long run. The charge that really flows, about 0.2 uV per 20 us at tt, is far inside the Hold budget. When the sense pair closes after the bias pair has opened, the glitch and the drift both go, and the INIT release leaves well under a microvolt.
+What moves afterwards is OP - ON, at the same rate in every later spin period. XP - XN and FP - FN averaged over spin periods, TRIM and the output common mode stay constant, and the well difference PRP - PRN moves by about 1 mV over 240 us. The offset left by the INIT release and the drift rate both depend on the simulator's tolerance. The charge that the four pseudo-resistor devices carry into XP and XN, integrated from their drain currents over whole spin periods, accounts for only -0.01 uV/us of the -1.94 uV/us seen at tt. With linear 1 TOhm resistors in place of the pseudo-resistors, a scratch copy that removes every junction and well from the input nodes except the INIT clamps, the drift was still -0.98 uV/us. The rest follows the simulator's tolerance. It fell more than tenfold from reltol 1e-4 to 1e-5 at tt, and at ss_cold from 0.52 uV/us over the same 40 to 140 us at the default tolerance to 0.0004 uV/us at reltol 1e-5. It is therefore charge that the simulator does not conserve on the floating input nodes while they swing through the glitch. That is also why the rate changes from corner to corner and from bench to bench, and why it can change sign over a long run. The charge that really flows, about 0.2 uV per 20 us at tt, is far inside the Hold budget. When the sense pair closes after the bias pair has opened, the glitch and the drift both go, and the INIT release leaves well under a microvolt.
 
 | Run | Corner | Condition | Offset at 40 us (uV) | Offset at 280 us (uV) | Drift (uV/us) |
 |---|---|---|---|---|---|
@@ -85,6 +85,7 @@ What moves afterwards is OP - ON, at the same rate in every later spin period. X
 | fe_tt_lin_r4 | tt | as fe_tt_lin, reltol 1e-4 | -2.3 | -154.2 | -0.63 |
 | fe_tt_sk | tt | sense closes 80 ns after the spin edge | 0.17 | 0.96 | +0.003 |
 | fe_sc | ss_cold | phase driver sense drives | -51.3 | 110.4 | +0.70 |
+| fe_sc_r5 | ss_cold | as fe_sc, reltol 1e-5, to 150 us | 47.7 | 47.7 at 140 us | +0.0004 |
 | fe_sc_sk | ss_cold | sense closes 80 ns after the spin edge | -0.11 | -0.19 | -0.0003 |
 | plate_amp_drift.sp | ss_cold | senselate=0 | -215.9 | 17.5 | +0.97 |
 | plate_amp_drift.sp | ss_cold | senselate=1 | -0.10 | -0.19 | -0.0004 |
