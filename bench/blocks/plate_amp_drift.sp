@@ -26,7 +26,7 @@ xsinkb stimsnkb 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xdrive clk s1 s2 s3 s4 c1 c2 sela selb skd1 skd2 skd3 skd4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
 + p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 
-* sense drives
+* sense drives, with the sense gate load on the phase driver outputs
 vlate1 skl1 0 pulse(0 {vdd} 109n 2n 2n 2398n 10000n)
 vlate2 skl2 0 pulse(0 {vdd} 2609n 2n 2n 2398n 10000n)
 vlate3 skl3 0 pulse(0 {vdd} 5109n 2n 2n 2398n 10000n)

@@ -94,12 +94,14 @@ What moves afterwards is OP - ON, at the same rate in every later spin period. X
 
 The runs are on commit 9a25c7a with the schematic amplifier, and the scratch decks and their waveforms are in build/drift.
 
-The same change was tried in two copies of the channel deck at ss_cold (schematic amplifiers, the blocks of commit 9a25c7a, HOLD forced high from the start so that no serve ever happens, 300 us, build/drift/ch). The table gives the 200 kHz component of each amplifier's output, demodulated and averaged over the spin period from the time shown, and the correction held on A's hold capacitors, (HA1T - HA1B) - (HA2T - HA2B), averaged the same way.
+The same change was tried in copies of the channel deck at ss_cold and tt (schematic amplifiers, the blocks of commit 9a25c7a, HOLD forced high from the start so that no serve ever happens, 300 us, build/drift/ch). The table gives the 200 kHz component of each amplifier's output, demodulated and averaged over the spin period from the time shown, and the correction held on A's hold capacitors, (HA1T - HA1B) - (HA2T - HA2B), averaged the same way.
 
-| Copy | A at 30 / 290 us (uV) | B at 30 / 290 us (uV) | Growth A, B (uV/us) | Held correction of A, change 30 to 290 us (uV) |
-|---|---|---|---|---|
-| phase driver sense drives | -227.8 / 678.3 | -226.2 / 676.8 | 3.49, 3.47 | -14.2 |
-| sense closes 80 ns after the spin edge | 0.12 / 3.12 | -0.15 / 2.71 | 0.012, 0.011 | below 0.01 |
+| Copy | Corner | A at 30 / 290 us (uV) | B at 30 / 290 us (uV) | Growth A, B (uV/us) | Held correction of A, change 30 to 290 us (uV) |
+|---|---|---|---|---|---|
+| phase driver sense drives | ss_cold | -227.8 / 678.3 | -226.2 / 676.8 | 3.49, 3.47 | -14.2 |
+| sense closes 80 ns after the spin edge | ss_cold | 0.12 / 3.12 | -0.15 / 2.71 | 0.012, 0.011 | below 0.01 |
+| phase driver sense drives | tt | -132.5 / -631.7 | -131.8 / -629.9 | -1.92, -1.92 | -0.6 |
+| sense closes 80 ns after the spin edge | tt | -0.08 / 0.05 | -0.41 / -0.28 | 0.0005, 0.0005 | below 0.01 |
 
 Two further copies ran the channel deck itself at ss_cold, with the loop closed from 60 us as the sign-off bench does and the first-cut ripple loop of that commit, and the channel's post script gave these figures, from one run each without mismatch.
 
@@ -116,7 +118,7 @@ The cause is therefore outside the plate amplifier. The phase driver drives the 
 
 ## Open points
 
-The drift at the spin edges needs a change of the sense drives in the phase driver, which was not made here. Until it is made, the windowed ripple of the channel carries the simulator's charge error as a drift of the amplifier offset. The drift bench was run on the schematic amplifier only, at tt and ss_cold, and the channel copies only at ss_cold.
+The drift at the spin edges needs a change of the sense drives in the phase driver, which was not made here. Until it is made, the windowed ripple of the channel carries the simulator's charge error as a drift of the amplifier offset. The drift bench and the channel copies were run on the schematic amplifier only, at tt and ss_cold, and the closed-loop channel copies only at ss_cold.
 
 The sense devices work in weak inversion, so a large differential output pulls the output common mode down. With 0.4 V of differential output in the block bench at tt (after the vc step) it fell by 165 mV. At full-scale signal with the offset removed it is estimated at about 20 mV.
 
