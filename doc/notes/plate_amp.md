@@ -112,7 +112,7 @@ Two further copies ran the channel deck itself at ss_cold, with the loop closed 
 
 Without the glitch and without mismatch the loop-open level is almost zero, so ripple_a_db and ripple_b_db lose their meaning there (3.0 dB and -11.3 dB), and the loop-open level in the first copy is the offset that the spin edges after the release leave.
 
-In the held copy with the phase driver's sense drives, A's hold pair also carries spikes of up to 1 mV at the spin edges, through the gates of the correction transconductor on the swinging folding nodes, and with the late sense close they stay within 0.1 uV. The 11 uV/us seen on the loop branch came from the extracted amplifiers and a different ripple loop, and it differs from the 3.5 uV/us here as the bench figures differ from each other.
+In the held copy with the phase driver's sense drives, A's hold pair also carries spikes of up to 1 mV at the spin edges, through the gates of the correction transconductor on the swinging folding nodes, and with the late sense close they stay within 0.1 uV. The 11 uV/us of the earlier channel runs came from the extracted amplifiers and the ripple loop with a set of sampling pairs for each amplifier, and it differs from the 3.5 uV/us here as the bench figures differ from each other.
 
 The cause is therefore outside the plate amplifier. The phase driver drives the sense switches of the spin matrix from the spin phases directly but stretches the bias drives past them, so the incoming sense pair closes while the outgoing bias pair still carries the plate current. Closing each sense pair only once the outgoing bias pair has opened, inside the deadband, removes the glitch. With a close at 80 ns after the spin edge the amplifier still has about 100 ns, nine time constants in the deadband, to settle before the chopper closes. The plate amplifier was not changed, since neither its pseudo-resistors nor its wells, clamps, chopper or trim carry the drift.
 
