@@ -118,7 +118,7 @@ The cause is therefore outside the plate amplifier. The phase driver drives the 
 
 ## Open points
 
-The drift at the spin edges needs a change of the sense drives in the phase driver, which was not made here. Until it is made, the windowed ripple of the channel carries the simulator's charge error as a drift of the amplifier offset. The drift bench and the channel copies were run on the schematic amplifier only, at tt and ss_cold, and the closed-loop channel copies only at ss_cold.
+The drift at the spin edges needs a change of the sense drives in the phase driver, which was not made here. Until it is made, the windowed ripple of the channel carries the simulator's charge error as a drift of the amplifier offset. The drift bench and the channel copies were run on the schematic amplifier only, at tt and ss_cold, and the closed-loop channel copies only at ss_cold. All of them ran in ngspice directly, without the hsa compatibility mode of the sign-off runs, so the drift rates of the sign-off tool may differ while the glitch stays the same.
 
 The sense devices work in weak inversion, so a large differential output pulls the output common mode down. With 0.4 V of differential output in the block bench at tt (after the vc step) it fell by 165 mV. At full-scale signal with the offset removed it is estimated at about 20 mV.
 
