@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl layout extract channel bench drift crossed test signoff check clean
+.PHONY: all setup rtl layout extract channel bench drift crossed hall-limits test signoff check clean
 
 all: rtl
 
@@ -41,6 +41,10 @@ CROSSED_BENCHES = bias phase_driver stimulus stability noise comparator
 
 crossed: setup rtl extract
 	set -e; for bench in $(CROSSED_BENCHES); do signoff sim bench/crossed.toml $$bench -j 2; done
+
+# the self-test with the largest Hall voltage that the datasheet allows during a test, outside CI
+hall-limits: setup rtl extract
+	signoff sim $(CONFIG) selftest --corner ss_cold --samples 0 --at hall=9e-5,-9e-5
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
