@@ -205,5 +205,6 @@ built yet says so, and the item stands in ``signoff/pending``.
      - serious
      - The datasheet states that the Hall voltage must stay within 0.09 mV of zero during a
        self-test.
-     - Not run yet: the selftest bench at both limits of that condition stands in
-       ``signoff/pending``.
+     - ``make hall-limits``, outside CI for its 36 CPU-minutes: at ss_cold the healthy test passes
+       and the open test fails with +0.09 mV and with -0.09 mV on both plates (commit 890a165,
+       doc/notes/channel.md).
