@@ -54,3 +54,8 @@ The channel bench now enables both plates at zero field, so these figures are no
 | 4 | own pairs and buses on the hold gates, P2 window latch in the phase driver, built into the blocks | 0.34% with the zero-field bench | channel, tt, commit 865df91 |
 
 The first cut reads 0.3% to 9.7% over the mismatch samples (clean-clone run of commit 73cd411).
+| 5 | as 4, with the extracted plate amplifiers, the summer centred at 600 and the sense drives waiting for the outgoing bias pair | 0.11% | channel, tt, commit f354f6b with `--samples 2` |
+
+## Over the mismatch samples
+
+Without mismatch the paths now agree to 0.11% at tt. Over the first two tt mismatch samples they do not. With the built loop and the schematic amplifiers the mismatch was 14.4% and 2.9% (ripple loop commit 22f9d28). With attempt 5 it is 7.0% and 1.7%, and the channel gain of the two samples is 645.0 and 621.7 against 599.7 without mismatch (`signoff sim signoff/norspin.toml channel --corner tt --samples 2`, commit f354f6b). In both samples amplifier A's path gain is 7% to 8% above its nominal 299.7, and B's is 0% to 7% above. A path gain above what Cin/Cf and the loop gain allow means that part of the signal reaches the output by another route when the amplifier carries its mismatch offset. That route was not found. Candidates not yet checked are the correction transconductor's share of the Hall signal through the folding nodes, the trim loop's response to the output common mode, and the pseudo-resistors across Cf at the large output levels that an uncorrected offset leaves. The row stays in signoff/pending with these figures.
