@@ -85,3 +85,16 @@ At ss_cold nothing grows, but the windowed ripple sits near 200 uV in the window
 The plate amplifiers' output offset drifts by 2 uV/us at tt and 11 uV/us at ss_cold, and its rate changes over the 1 ms run. Plate currents, the amplifiers' trim node and the summer output stay constant while it does (sc3, sc4, tt1). Its source in plate_amp was not looked for here. Until it is removed, the closed-loop ripple floor at ss_cold is about ten times the 20 uV budget, and a faster loop (a larger removal fraction) would not help, since the removal is already about 1 in the channel.
 
 The block bench bench/blocks/ripple_loop_tb.sp, which gave a removal of 0.60 to 0.61 per serve with its stand-ins on the first cut, has not been rerun with the own pairs.
+
+## The drift found in the front end
+
+The drift of the plate amplifiers' output offset came from the phase driver, not from plate_amp (bench/blocks/plate_amp_drift.sp and doc/notes/plate_amp.md). The sense drives followed the spin phases at once, while the bias drives are stretched by 30 to 55 ns, so at every spin edge the incoming sense pair closed onto terminals that the outgoing bias pair still drove. The amplifier inputs saw up to 352 mV for 17 to 30 ns, the OTA went to its rails, and the floating input nodes lost charge at every edge, an error that also depended on the simulator's tolerances. Each sense drive is now the NOR of its spin phase's complement and the previous phase's bias drive, so it closes only once the outgoing bias pair has opened (ip/phase_driver.sp, 8 more MOSFETs).
+
+| Run | Corner | Closed-loop ripple A / B, worst 10 us window of 250-300 us (uV) |
+|---|---|---|
+| channel, commit 2090d7e, sense drives at the spin edge | tt | 233.0 / 233.7 |
+| channel, commit f354f6b, sense drives after the bias pair | tt | 3.6 / 3.6 |
+| channel, commit 4e416de, sense drives at the spin edge | ss_cold | 6.6 / 6.6 |
+| channel, commit f354f6b, sense drives after the bias pair | ss_cold | 5.5 / 5.5 |
+
+All four runs are without mismatch, with the extracted amplifiers. The transfer now starts up to 20 ns later, and the shortest P2 is 1.20 us at tt (phase driver bench). The 1 ms record and the hold figures above were made before this change.
