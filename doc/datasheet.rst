@@ -1,7 +1,7 @@
 norspin datasheet
 =================
 
-norspin reads two spinning-current Hall plates and delivers their summed Hall voltage at a gain of 600 as a differential voltage. It is built on the SKY130 1.8 V devices, kit poly resistors and MIM capacitors. The sequencer is synthesisable SystemVerilog. This is a first cut: every figure below is from the schematic at the corners named, and the layout is not drawn yet.
+norspin reads two spinning-current Hall plates and delivers their summed Hall voltage at a gain of 600 as a differential voltage. It is built on the SKY130 1.8 V devices, kit poly resistors and MIM capacitors. The sequencer is synthesisable SystemVerilog. The two gain-50 plate amplifiers are drawn (layout/plate_amp.py), and every channel figure below is simulated with their C-only extraction; the other blocks are schematics with estimated wire loads.
 
 Ports
 -----
@@ -56,9 +56,8 @@ Operation
 
 After EN rises and the bias block reports READY, the sequencer holds the amplifier input nodes at VDD/2
 for eight clocks (INIT). The ripple-reduction loop then serves each amplifier once every 20 us and removes
-about 60% of its offset ripple at each serve. In the channel bench at tt, which enables with full-scale
-field on plate A, the ripple left by that release was gone about 100 us after EN (clean-clone run of
-commit 73cd411).
+its offset ripple in one to two serves. Each sense pair of the spinning matrix closes only after the
+outgoing bias pair has opened, so the amplifier inputs see no glitch at the spin edges.
 
 The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
 on both plates (+-0.9 V at the output).
@@ -67,15 +66,18 @@ Self-test
 ---------
 
 A rising TEST freezes both corrections (HOLD) at the next falling CLK edge and routes 1/1024 of each
-plate's bias current to its active sense pair with the sign of a Hall signal, which gives 0.26 mV at
--40 C, 0.49 mV at 27 C and 0.67 mV at 80 C across the plate. After eight spin periods the
+plate's bias current to the two plate terminals of its active sense pair, on the plate side of the sense
+switches and with the sign of a Hall signal. The stimulus is 0.26 mV at -40 C, 0.49 mV at 27 C and 0.67 mV
+at 80 C across the plate. The stimulus bench measured 0.263 mV at ss_cold, 0.502 mV at tt, 0.684 mV at
+ss_hot and 0.268 mV at ff_cold (stimulus bench, commit 82cf5d5). After eight spin periods the
 comparator is strobed against THP-THN, the polarity is reversed, and after eight more spin periods it is
 strobed against the swapped threshold. PASS is set when both strobes pass and cleared when TEST falls.
 PASS is valid about 174 us after TEST rises. A request made less than 64 clocks (160 us) after INIT ends is held until then.
 
 The plates stay biased during a self-test, so a rail current adds its Hall voltage to the stimulus. The
 Hall voltage must stay within 0.09 mV of zero (6% of full scale) for the whole test, or a healthy channel
-can fail at -40 C.
+can fail at -40 C. At ss_cold the healthy test passed and the test with the stimulus held off failed with
++0.09 mV and with -0.09 mV on both plates (``make hall-limits``, commit 890a165).
 
 Characteristics
 ---------------
