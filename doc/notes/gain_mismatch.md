@@ -59,3 +59,5 @@ The first cut reads 0.3% to 9.7% over the mismatch samples (clean-clone run of c
 ## Over the mismatch samples
 
 Without mismatch the paths now agree to 0.11% at tt. Over the first two tt mismatch samples they do not. With the built loop and the schematic amplifiers the mismatch was 14.4% and 2.9% (ripple loop commit 22f9d28). With attempt 5 it is 7.0% and 1.7%, and the channel gain of the two samples is 645.0 and 621.7 against 599.7 without mismatch (`signoff sim signoff/norspin.toml channel --corner tt --samples 2`, commit f354f6b). In both samples amplifier A's path gain is 7% to 8% above its nominal 299.7, and B's is 0% to 7% above. A path gain above what Cin/Cf and the loop gain allow means that part of the signal reaches the output by another route when the amplifier carries its mismatch offset. That route was not found. Candidates not yet checked are the correction transconductor's share of the Hall signal through the folding nodes, the trim loop's response to the output common mode, and the pseudo-resistors across Cf at the large output levels that an uncorrected offset leaves. The row stays in signoff/pending with these figures.
+
+The plate amplifier alone already spreads. Its block bench with four tt mismatch samples, fixed hold nodes and no ripple loop, gives a closed-loop chopped gain of 47.69 to 51.57 on the extracted cell and 49.63 to 51.30 on the schematic, against 49.96 and 49.90 without mismatch (`signoff sim signoff/plate_amp.toml gain --corner tt --samples 4`, commit 6c3e386). A capacitor ratio drawn from 283 and 5 units cannot move by that much, so the amplifier's own loop gain must change with mismatch, from the operating point that its folding sources and trim loop settle at. That is where the next attempt should start.
