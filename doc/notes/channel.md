@@ -79,3 +79,6 @@ The threshold is 75 mV, so the narrowest margins are 31 mV in the healthy test a
 Dropping gear cut the run at tt by a third, but ff_cold still takes 47 CPU-minutes and tt 13.6, so the limit of 10 is not met. Every run that finished passed the healthy test and failed the open one, except the third. That attempt moved the healthy test to 80 us and would have ended the run at 446 us, but the sequencer holds any request in its settling state for 64 clocks after INIT, so the healthy test began only at 183 us and never strobed (selftest bench at ss_cold with +0.09 mV, commit c4a020c). The bench is back at 200 us, shortly after that state ends. The ss_cold figures are the two runs with +0.09 mV and -0.09 mV of Hall voltage.
 
 The cold corners cost more per microsecond because Newton iterations rise at -40 C. A 12 us slice of the bench took 6.5 iterations per time point at tt, 6.6 at ff and 27 C, 9.1 at tt and -40 C and 13.5 at ff_cold (commit 82cf5d5), and neither reltol 5e-3, abstol 1e-10 nor vntol 1e-5 reduced the iteration count. Most time points sit within 100 ns of the bench phase edges, about 150 of them in each 2.5 us clock at tt. On the same ff_cold slice, the summer's eight res_xhigh_po resistors took 14% of the device load time (a copy with ideal resistors of the same values, used only to measure this).
+
+**Start-up with full-scale field.** Once the start-up bench held +1.5 mV on both plates, so that the loop removes a release with field, its settling figures rose from 2.5 to 5 us after EN and 12.5 to 17.5 us after the supply ramp to 40 us and 50 us at tt, ss_hot and ss_cold (clean-clone run of commit 6c3e386). Two things keep the plate amplifiers' output common mode more than 10 mV from its final value. While INIT shorts the two outputs, the common mode sits 13 to 16 mV high, and after the release it alternates between clocks by up to 30 mV, falling to about 3 mV only when the loop has removed the release ripple, about 30 us after INIT. The first was within 10 mV in the first channel, so a change in this session moved it, most likely the bias currents that the plate amplifier now receives. Neither was mended, and both rows stand in signoff/pending.
+
