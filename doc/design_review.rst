@@ -117,10 +117,15 @@ built yet says so, and the item stands in ``signoff/pending``.
        at tt and went on growing to 1 ms. Leakage of the off hold switches is far too small to
        explain it.
      - serious
-     - The charge paths were examined with a bench that holds A through B's transfers. The Hold
-       budget counts the drift between serves divided by the smallest removal fraction.
-     - bench/blocks/ripple_loop_hold.sp, the 1 ms drift record (``make drift``) and the windowed
-       ripple rows ``ripple_a`` and ``ripple_b``. The findings are in doc/notes/ripple_loop.md.
+     - The held corrections were found to stay within 1 to 3 uV per 20 us. What moved was the
+       amplifiers' own output offset: each sense pair closed onto terminals that the stretched
+       outgoing bias pair still drove, and the glitch drove the amplifiers to their rails at every
+       spin edge. Each sense drive now waits for the previous phase's bias drive to fall. The
+       worst 10 us ripple window at tt fell from 233 uV to 3.6 uV.
+     - bench/blocks/ripple_loop_hold.sp, bench/blocks/plate_amp_drift.sp, the windowed ripple rows
+       ``ripple_a`` and ``ripple_b``, and the 1 ms drift record (``make drift``), which was run
+       before the fix and at tt only after it. The findings are in doc/notes/ripple_loop.md and
+       doc/notes/plate_amp.md.
    * - R15, R21
      - A 50 us average of the 200 kHz ripple hid a phase that alternates between serve periods, and
        a release with field on plate A added 75 mV to its loop-open level.

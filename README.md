@@ -23,39 +23,62 @@ norspin is a spinning-current Hall-plate readout channel for SKY130 that reports
 
 ## Results
 
-Every figure below is from the schematic, in the whole-run sign-off of commit 73cd411 on a clean clone
-(`.ci/run`, mismatch samples with the tool's fixed seeds), unless the row says otherwise. Rows marked
-open stand in `signoff/pending` with their reasons.
+Every figure below is from the clean-clone `.ci/run` of commit 6c3e386 (mismatch samples with the tool's
+fixed seeds), with the plate amplifiers simulated from their C-only extraction and every other block
+from its schematic, unless the row says otherwise. Rows that are not met stand in `signoff/pending`
+with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| channel gain, 0 to +1.5 mV on both plates | 576 to 624 | 608.7 | 607.9 | 612.7 | 609.7 |
-| full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 609.4 | 608.0 | 612.4 | 610.1 |
-| residual offset, input-referred (uV) | below 40 | 3.4 | 0.04 | 1.6 | 3.0 |
-| residual offset over 8 mismatch samples (uV) | below 40 | 0.4 to 10.5 | | | |
-| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 35.5 to 60.9 | 40.9 to 48.8 | 34.6 to 55.6 | 37.2 to 64.6 |
-| gain mismatch over 8 mismatch samples (%), open | below 0.6 | 0.27 to 9.7 | | | |
-| supply current including both plates (mA) | below 3.6 | 2.02 | | | |
-| self-test, healthy channel passes | pass | pass | pass | pass | pass |
-| self-test, stimulus held off fails | fail | fail | fail | fail | fail |
-| stimulus delivered, input-referred (uV) | | 598 | 843 | 345 | 316 |
-| settling after enable / after a supply ramp (us) | below 25 | 2.5 / 12.5 | 2.5 / 15 | 5 / 17.5 | 2.5 / 12.5 |
-| phase margin, plate amplifier differential / common mode (deg) | at least 45 | 94.4 / 51.5 | 95.6 / 52.6 | 97.6 / 59.8 | 93.9 / 52.8 |
-| phase margin, summer differential / common mode (deg) | at least 45 | 79.3 / 70.8 | 81.4 / 73.8 | 82.3 / 74.3 | 76.7 / 67.1 |
-| phase margin, ripple-loop integrator (deg) | at least 45 | 64.1 | 65.8 | 56.4 | 61.9 |
-| input-referred noise at 200 kHz, an estimate from .noise (nV/rtHz) | below 20, stretch | 5.8 | 7.0 | 4.7 | 4.5 |
+| channel gain, 0 to +1.5 mV on both plates | 576 to 624 | 599.7 | 598.1 | 603.9 | 600.9 |
+| full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 599.1 | 596.8 | 602.9 | 600.6 |
+| path gains A / B | | 299.7 / 300.0 | 298.7 / 299.4 | 301.7 / 302.2 | 300.4 / 300.5 |
+| residual offset, input-referred (uV) | below 40 | 0.02 | 0.13 | 0.04 | 0.08 |
+| residual offset over 8 mismatch samples (uV) | below 40 | 0.5 to 18.0 | | | |
+| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 51.6 to 57.8 | 52.9 to 55.8 | 55.5 to 58.3 | FF_SAMPLES_RIPPLE |
+| closed-loop ripple without mismatch, worst 10 us window, A / B (uV) | | 3.6 / 3.6 | 7.7 / 7.6 | 5.5 / 5.5 | 6.9 / 6.0 |
+| gain mismatch without mismatch / over 8 mismatch samples (%), open | below 0.6 | 0.11 / 0.24 to 7.1 | 0.22 | 0.18 | 0.05 |
+| plate bias current (mA) | 0.485 to 0.515 | 0.499 | 0.498 | 0.494 | 0.499 |
+| supply current including both plates (mA) | below 3.6 | 2.09 | | | |
+| self-test, healthy channel passes / stimulus held off fails | pass / fail | pass / fail | pass / fail | pass / fail | FF_SELFTEST |
+| plate stimulus, error against 0.49, 0.67 and 0.26 mV (%) | below 10 | 2.3 | 2.1 | 1.0 | FF_STIM |
+| transfer pulses per spin period, shortest (us) | 1, at least 1 | 1, 1.20 | 1, 1.18 | 1, 1.18 | 1, 1.21 |
+| settling after enable / after a supply ramp (us), open | below 25 | 40 / 50 | 40 / 50 | 40 / 50 | FF_STARTUP |
+| phase margin, plate amplifier differential / common mode (deg) | at least 45 | 94.9 / 51.5 | 95.9 / 52.6 | 98.2 / 59.6 | 94.7 / 52.7 |
+| phase margin, summer differential / common mode (deg) | at least 45 | 79.1 / 70.8 | 81.2 / 73.8 | 82.2 / 74.4 | 76.4 / 67.1 |
+| phase margin, ripple-loop integrator, worst of six loops (deg) | at least 45 | 74.6 | 75.9 | 68.0 | 73.0 |
+| input-referred noise at 200 kHz, an estimate from .noise including the summer resistors (nV/rtHz) | below 20, stretch | 6.0 | 7.2 | 4.9 | 4.6 |
 
-The real-number model, the sequencer's own bench and its OpenROAD flow, the layout and the planted
-faults are not built yet, so their rows are open. One channel run (360 us) took 538 CPU-seconds at tt
-with 424 MOSFETs, against a budget of 6 CPU-minutes (`signoff sim` of the channel bench alone at tt,
-commit 86891f7, on a machine busy with other runs). The plate amplifier's trim loop has since added 10
-MOSFETs. A 50 us slice had taken 63 CPU-seconds before the benches were fixed. The whole `.ci/run` of commit 73cd411 took 63 minutes (3765 s) on 8 cores, against the 30 minutes that the plan aims at.
+The drawn plate amplifier passes its own configuration, signoff/plate_amp.toml: DRC in the kit's
+KLayout deck and Magic's full rules, an LVS match, and its extracted closed-loop chopped gain within
+0.22% of the schematic's at tt, ss_hot and ff_cold. The extraction has 58 MOSFETs against the
+schematic's 49, and 722 MIM units, of which 146 are shorted dummies. The channel simulates a copy with
+the units of each array merged into one instance (layout/merge_units.py), which gives the same figures
+to five digits and cut a tt channel run from 797 to 672 CPU-seconds. The layout and how it was drawn are in
+doc/notes/layout.md.
+
+![plate amplifier layout](doc/plots/plate_amp_layout.png)
+
+Over the mismatch samples the two paths do not agree: gain mismatch reaches 7.1%, and the channel gain
+of single samples reads up to 645. The plate amplifier's own closed-loop gain already spreads over
+mismatch samples with no loop acting, and the cause is open (doc/notes/gain_mismatch.md). The start-up
+rows, met before the start-up bench released INIT with full-scale field, are missed with it
+(doc/notes/channel.md). The real-number model, the sequencer's own bench and its OpenROAD flow, and three
+of the four planted faults are not built yet.
+
+### Run time
+
+CI_TIME_PARAGRAPH
+
+| Bench | Runs | CPU of one run |
+|---|---|---|
+CPU_TABLE
 
 ![channel output at tt](doc/plots/channel_output.png)
 
 ![plate amplifier A output with the loop open and closed](doc/plots/ripple_a.png)
 
-Both plots are drawn by `doc/plots/channel_plots.py` from the tt channel run of the same sign-off.
+Both plots are drawn by `doc/plots/channel_plots.py` from the tt channel run, mismatch sample 1, of the same clean-clone run.
 
 ## Use
 
@@ -64,7 +87,11 @@ The machine needs ngspice 45 with XSPICE and the Icarus co-simulation library, I
 | Command | What it does |
 |---|---|
 | `make channel` | installs the Python packages, builds the sequencer and runs the channel bench at typical |
-| `make check` | installs the Python packages, runs the project's own tests and `signoff run signoff/norspin.toml` |
+| `make check` | installs the Python packages, runs the project's own tests and `signoff run` on every configuration in signoff/ |
+| `make layout` | draws the plate amplifier into build/layout/plate_amp.gds |
+| `make drift` | the channel at zero field for 1 ms at tt, ss_cold and ff at 1.98 V and 80 C, outside CI |
+| `make crossed` | the short benches at the crossed corners of bench/crossed.toml, outside CI |
+| `make hall-limits` | the self-test at ss_cold with +0.09 mV and -0.09 mV on both plates, outside CI |
 
 `make bench BENCH=selftest CORNER=ss_cold` runs any other bench at one corner. `.ci/run` calls `make check` and prints the open items.
 
@@ -73,9 +100,10 @@ The machine needs ngspice 45 with XSPICE and the Icarus co-simulation library, I
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit per block, and norspin.sp, which connects them |
+| layout/ | the plate amplifier's klayout.db script, its plot and the extraction merge |
 | rtl/ | the sequencer |
 | bench/ | the sign-off benches, the plate model, the phase generator and the measurement scripts in post/ |
 | bench/blocks/ | block benches used while designing |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tests of the plate model and of the measurement scripts |
+| signoff/ | the sign-off configurations (norspin.toml, plate_amp.toml), the locked limits and the open items |
+| tests/ | tests of the plate model and of the measurement scripts; faults/ holds the planted layout fault |
 | doc/ | the design review, the datasheet and the design notes |
