@@ -35,15 +35,15 @@ with their reasons.
 | path gains A / B | | 299.7 / 300.0 | 298.7 / 299.4 | 301.7 / 302.2 | 300.4 / 300.5 |
 | residual offset, input-referred (uV) | below 40 | 0.02 | 0.13 | 0.04 | 0.08 |
 | residual offset over 8 mismatch samples (uV) | below 40 | 0.5 to 18.0 | | | |
-| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 51.6 to 57.8 | 52.9 to 55.8 | 55.5 to 58.3 | FF_SAMPLES_RIPPLE |
+| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 51.6 to 57.8 | 52.9 to 55.8 | 55.5 to 58.3 | 48.8 to 56.6 |
 | closed-loop ripple without mismatch, worst 10 us window, A / B (uV) | | 3.6 / 3.6 | 7.7 / 7.6 | 5.5 / 5.5 | 6.9 / 6.0 |
 | gain mismatch without mismatch / over 8 mismatch samples (%), open | below 0.6 | 0.11 / 0.24 to 7.1 | 0.22 | 0.18 | 0.05 |
 | plate bias current (mA) | 0.485 to 0.515 | 0.499 | 0.498 | 0.494 | 0.499 |
 | supply current including both plates (mA) | below 3.6 | 2.09 | | | |
 | self-test, healthy channel passes / stimulus held off fails | pass / fail | pass / fail | pass / fail | pass / fail | FF_SELFTEST |
-| plate stimulus, error against 0.49, 0.67 and 0.26 mV (%) | below 10 | 2.3 | 2.1 | 1.0 | FF_STIM |
+| plate stimulus, error against 0.49, 0.67 and 0.26 mV (%) | below 10 | 2.3 | 2.1 | 1.0 | 3.2 |
 | transfer pulses per spin period, shortest (us) | 1, at least 1 | 1, 1.20 | 1, 1.18 | 1, 1.18 | 1, 1.21 |
-| settling after enable / after a supply ramp (us), open | below 25 | 40 / 50 | 40 / 50 | 40 / 50 | FF_STARTUP |
+| settling after enable / after a supply ramp (us), open | below 25 | 40 / 50 | 40 / 50 | 40 / 50 | 40 / 50 |
 | phase margin, plate amplifier differential / common mode (deg) | at least 45 | 94.9 / 51.5 | 95.9 / 52.6 | 98.2 / 59.6 | 94.7 / 52.7 |
 | phase margin, summer differential / common mode (deg) | at least 45 | 79.1 / 70.8 | 81.2 / 73.8 | 82.2 / 74.4 | 76.4 / 67.1 |
 | phase margin, ripple-loop integrator, worst of six loops (deg) | at least 45 | 74.6 | 75.9 | 68.0 | 73.0 |

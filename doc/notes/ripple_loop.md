@@ -98,3 +98,11 @@ The drift of the plate amplifiers' output offset came from the phase driver, not
 | channel, commit f354f6b, sense drives after the bias pair | ss_cold | 5.5 / 5.5 |
 
 All four runs are without mismatch, with the extracted amplifiers. The transfer now starts up to 20 ns later, and the shortest P2 is 1.20 us at tt (phase driver bench). The 1 ms record and the hold figures above were made before this change.
+
+After the sense-drive fix the 1 ms record was run again at tt (`signoff sim bench/records.toml drift`, commit 6c3e386, schematic amplifiers as bench/records.toml gives them). The ss_cold and ff at 1.98 V 80 C runs of the same command were stopped unfinished to leave the cores to a clean-clone CI run, so those two corners have no record after the fix.
+
+| Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Largest held-correction change between serves A / B (uV) |
+|---|---|---|---|
+| tt | 0.17 / 0.51 / 0.94 | 0.17 / 0.17 / 1.46 | 0.003 / 0.003 |
+
+The ratios of the last to the first epoch are 5.5 and 8.6, but from a floor of 0.17 uV, and the worst window of the whole record stays below 1.5 uV, against the 20 uV floor of the ripple budget and the 233 uV that the same bench read at 250 us before the fix.
