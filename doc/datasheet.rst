@@ -82,9 +82,14 @@ can fail at -40 C. At ss_cold the healthy test passed and the test with the stim
 Characteristics
 ---------------
 
-The figures measured so far, every one from the schematic at the four sign-off corners, are in the
-results table of the README together with the run that made them. The supply current is 2.0 mA
-including both plates' 1 mA. The residual offset stays below 11 uV and the ripple loop leaves its
-amplifier's ripple at least 34 dB below the loop-open level in every mismatch sample run so far. The gain
-mismatch between the two paths (0.3% to 9.7%) does not yet meet its 0.6% limit, and the delivered
-self-test stimulus is 22% to 33% above the levels stated above (0.60 mV input-referred at 27 C).
+The figures at the four sign-off corners are in the results table of the README, with the run that
+made them: the clean-clone run of commit 6c3e386, with the plate amplifiers simulated from their
+extraction. Without mismatch the channel gain is 596.8 to 603.9 at every corner, the residual offset is
+below 0.2 uV, and the ripple loop leaves at most 7.7 uV of 200 kHz ripple at either amplifier in any
+10 us window. Over the mismatch samples the residual offset stays below 18 uV and the ripple at least
+44 dB below its loop-open level. The supply current is 2.09 mA at tt, including both plates' 1 mA.
+
+Two limits are not met. Over the mismatch samples the gain of the two paths differs by up to 7.7% and
+the channel gain reads up to 650, so the gain limit holds only without mismatch. With full-scale
+field present at enable, the plate amplifiers' output common mode takes 40 us after EN and 50 us after a
+supply ramp to settle within 10 mV.
