@@ -40,7 +40,7 @@ with their reasons.
 | gain mismatch without mismatch / over 8 mismatch samples (%), open | below 0.6 | 0.11 / 0.24 to 7.1 | 0.22 | 0.18 | 0.05 |
 | plate bias current (mA) | 0.485 to 0.515 | 0.499 | 0.498 | 0.494 | 0.499 |
 | supply current including both plates (mA) | below 3.6 | 2.09 | | | |
-| self-test, healthy channel passes / stimulus held off fails | pass / fail | pass / fail | pass / fail | pass / fail | FF_SELFTEST |
+| self-test, healthy channel passes / stimulus held off fails | pass / fail | pass / fail | pass / fail | pass / fail | pass / fail |
 | plate stimulus, error against 0.49, 0.67 and 0.26 mV (%) | below 10 | 2.3 | 2.1 | 1.0 | 3.2 |
 | transfer pulses per spin period, shortest (us) | 1, at least 1 | 1, 1.20 | 1, 1.18 | 1, 1.18 | 1, 1.21 |
 | settling after enable / after a supply ramp (us), open | below 25 | 40 / 50 | 40 / 50 | 40 / 50 | 40 / 50 |
@@ -68,11 +68,21 @@ of the four planted faults are not built yet.
 
 ### Run time
 
-CI_TIME_PARAGRAPH
+The clean-clone `.ci/run` of commit 6c3e386 took 4621 s (77 minutes) of wall time on 8 cores and
+24,554 s of user and 88 s of system time, about 411 CPU-minutes, against the 200 CPU-minutes and
+30 minutes on 8 cores that the plan allows. On a 2-core machine it would not fit CI's 120 minutes. That
+run ended in SIGNOFF FAIL on the two start-up rows, which then went into `signoff/pending`, and it
+stopped before the plate amplifier's own configuration, which passes on its own in 75 CPU-seconds
+(`signoff run signoff/plate_amp.toml`, commit 275ed35 and again at 6c3e386's layout). The
+table gives the wall time of each run in that CI run, with about eight runs sharing the 8 cores, so it is
+close to each run's CPU time. Cold corners need about twice the Newton iterations per time point.
 
-| Bench | Runs | CPU of one run |
-|---|---|---|
-CPU_TABLE
+| Bench | Runs | tt | ss_hot | ss_cold | ff_cold | All runs |
+|---|---|---|---|---|---|---|
+| channel (360 us) | 18 | 678 s | 697 s | 820 s | 2178 s | 16,576 s |
+| selftest (566 us) | 4 | 1000 s | 1081 s | 1288 s | 2998 s | 6367 s |
+| startup (155 us) | 4 | 327 s | 322 s | 351 s | 766 s | 1766 s |
+| phase_driver, stimulus, stability, noise | 16 | | | | | 731 s |
 
 ![channel output at tt](doc/plots/channel_output.png)
 
