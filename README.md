@@ -72,8 +72,9 @@ The clean-clone `.ci/run` of commit 6c3e386 took 4621 s (77 minutes) of wall tim
 24,554 s of user and 88 s of system time, about 411 CPU-minutes, against the 200 CPU-minutes and
 30 minutes on 8 cores that the plan allows. On a 2-core machine it would not fit CI's 120 minutes. That
 run ended in SIGNOFF FAIL on the two start-up rows, which then went into `signoff/pending`, and it
-stopped before the plate amplifier's own configuration, which passes on its own in 75 CPU-seconds
-(`signoff run signoff/plate_amp.toml`, commit 275ed35 and again at 6c3e386's layout). The
+stopped before the plate amplifier's own configuration. That configuration ends in SIGNOFF PASS on its
+own in 67 CPU-seconds (`signoff run signoff/plate_amp.toml` at commit 74f61c0, whose circuits and
+layout script are those of 6c3e386). The
 table gives the wall time of each run in that CI run, with about eight runs sharing the 8 cores, so it is
 close to each run's CPU time. Cold corners need about twice the Newton iterations per time point.
 
