@@ -110,3 +110,4 @@ The ratios of the last to the first epoch are 5.5 and 8.6, but from a floor of 0
 
 At ff, 1.98 V and 80 C the ripple still grows: from 7.5 uV at 250 us to 50 to 71 uV at 500 us and 48 to 68 uV near 1 ms, above the 20 uV floor, while the held corrections move by only 0.012 uV between serves. As at tt before the fix, the amplifiers' own output offset moves and the loop follows it. At 80 C leakage into the floating input nodes XP and XN is the first thing to check. It was not looked at.
 
+With the held corrections moving by 0.003 uV at tt and 0.012 uV at ff, 1.98 V and 80 C between serves, the Hold figure after the fix is below 0.1 uV at both, against 10 uV. The other corners of the Hold table above were not rerun after the fix.
