@@ -99,15 +99,16 @@ The drift of the plate amplifiers' output offset came from the phase driver, not
 
 All four runs are without mismatch, with the extracted amplifiers. The transfer now starts up to 20 ns later, and the shortest P2 is 1.20 us at tt (phase driver bench). The 1 ms record and the hold figures above were made before this change.
 
-After the sense-drive fix the 1 ms record was run again (`signoff sim bench/records.toml drift`, schematic amplifiers as bench/records.toml gives them): tt at commit 6c3e386, and ff at 1.98 V and 80 C on its own afterwards with the same circuits (`--corner ff_hot`). The ss_cold run was started last and its result is given in the closing record of this work only if it finished.
+After the sense-drive fix the 1 ms record was run again (`signoff sim bench/records.toml drift`, schematic amplifiers as bench/records.toml gives them): tt at commit 6c3e386, and ff at 1.98 V and 80 C on its own afterwards with the same circuits (`--corner ff_hot`). ss_cold was run the same way (`--corner ss_cold`).
 
 | Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Largest held-correction change between serves A / B (uV) |
 |---|---|---|---|
 | tt | 0.17 / 0.51 / 0.94 | 0.17 / 0.17 / 1.46 | 0.003 / 0.003 |
+| ss_cold | 0.17 / 1.28 / 0.21 | 0.19 / 0.18 / 0.20 | 0.010 / 0.017 |
 | ff, 1.98 V, 80 C | 7.5 / 71.4 / 48.4 | 7.4 / 50.7 / 67.8 | 0.012 / 0.012 |
 
 The ratios of the last to the first epoch are 5.5 and 8.6, but from a floor of 0.17 uV, and the worst window of the whole record stays below 1.5 uV, against the 20 uV floor of the ripple budget and the 233 uV that the same bench read at 250 us before the fix.
 
 At ff, 1.98 V and 80 C the ripple still grows: from 7.5 uV at 250 us to 50 to 71 uV at 500 us and 48 to 68 uV near 1 ms, above the 20 uV floor, while the held corrections move by only 0.012 uV between serves. As at tt before the fix, the amplifiers' own output offset moves and the loop follows it. At 80 C leakage into the floating input nodes XP and XN is the first thing to check. It was not looked at.
 
-With the held corrections moving by 0.003 uV at tt and 0.012 uV at ff, 1.98 V and 80 C between serves, the Hold figure after the fix is below 0.1 uV at both, against 10 uV. The other corners of the Hold table above were not rerun after the fix.
+With the held corrections moving by 0.003 uV at tt and 0.012 uV at ff, 1.98 V and 80 C between serves, the Hold figure after the fix is below 0.1 uV at both, and at ss_cold (0.010 and 0.017 uV), against 10 uV. The other corners of the Hold table above were not rerun after the fix.
