@@ -74,8 +74,8 @@ xamp in_p in_n drive_p drive_n out_p out_n IB VDD VSS ripple_loop_ota
 
 * loop-break links
 * each link carries the whole feedback and common-mode sense current of its output.
-rlink_p drive_p out_p sky130_fd_pr__res_generic_m1 w=1 l=1
-rlink_n drive_n out_n sky130_fd_pr__res_generic_m1 w=1 l=1
+rlink_p drive_p out_p sky130_fd_pr__res_generic_m1 w=1 l=1 ; one square of metal, opened by the stability bench
+rlink_n drive_n out_n sky130_fd_pr__res_generic_m1 w=1 l=1 ; one square of metal, opened by the stability bench
 
 * autozero, opens with P2 and closes only after both hold pairs are released
 xaz_n_in in_n zero_gate mid_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 30 kohm pair against the 1 pf output load
