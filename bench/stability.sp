@@ -46,6 +46,9 @@ cloadp plate_outp 0 2p
 cloadn plate_outn 0 2p
 
 xamp inp inn plate_outp plate_outn h1t h1b h2t h2b plate_vcm plate_ib init ch1 ch1b ch2 ch2b db dbb vddamp 0 plate_amp
+* the input nodes float once INIT has let them go, and at -40 C the solver can otherwise settle them
+* at a leakage balance far from the level INIT leaves, with the outputs at the upper rail
+.nodeset v(xamp.xp)={vdd/2} v(xamp.xn)={vdd/2}
 
 * plate amplifier probe currents
 * the loops close inside the block, so each is measured as a two-port between internal nodes.

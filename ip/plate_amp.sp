@@ -33,8 +33,8 @@ xmkd VBC VBC KS VSS sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.3 ad=0.493 as=0.493 pd
 xrk KS TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=46 $ 45 kohm, pair drain room
 
 * folding sources and output branches
-xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 112 uA, regular vth sets its drain room
-xmfn FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=170 l=1 ad=49.3 as=49.3 pd=340.58 ps=340.58 $ 112 uA, regular vth sets its drain room
+xmfp FP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=153 l=1 ad=44.37 as=44.37 pd=306.58 ps=306.58 $ 101 uA, regular vth sets its drain room
+xmfn FN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=153 l=1 ad=44.37 as=44.37 pd=306.58 ps=306.58 $ 101 uA, regular vth sets its drain room
 xmpcp OP VBP FP VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
 xmpcn ON VBP FN VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ long for output resistance
 * the nmos cascodes take VCM as gate bias, which leaves the sinks about 0.2 V at ss_cold
@@ -44,13 +44,24 @@ xmsp SP IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=
 xmsn SN IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ 10 uA, long for output resistance
 
 * common-mode feedback
-* each output drives one sense device into each folding node, so the differential currents cancel
+* the sense devices return their current to the supply, and only the reference side acts on the
+* amplifier, through one diode mirrored equally into both folding nodes. a sense device's mismatch
+* then moves the common mode alone; fed straight into a folding node it set the differential output
+* conductance, and the open-loop gain spread from 870 to 27000 over mismatch samples. the equal drop
+* in every branch keeps the sensed level linear over the output swing.
 xmct CMS IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail
-xmspa FP OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
-xmspb FN OP CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
-xmsna FP ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
-xmsnb FN ON CMS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion for headroom
-xmcr VDD VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=14.95 l=1 ad=4.3355 as=4.3355 pd=30.48 ps=30.48 $ with xmcrs, half the sense width
+xmspa VDD OP SOP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low vgs for the tail's room
+xmspb CMU OP SOP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth for the trim
+xmsna VDD ON SON VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low vgs for the tail's room
+xmsnb CMU ON SON VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth for the trim
+xrsop SOP CMS VSS sky130_fd_pr__res_high_po w=0.35 l=17.5 $ 90 mv drop, linear to 150 mv of swing
+xrson SON CMS VSS sky130_fd_pr__res_high_po w=0.35 l=17.5 $ 90 mv drop, linear to 150 mv of swing
+xmcr CMD VCM SR VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ the sense density at balance
+xmcrs TRIM VCM SR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fifteenth for the trim
+xrsr SR CMS VSS sky130_fd_pr__res_high_po w=0.35 l=9.35 $ 8/15 of the sense resistor, same drop
+xmcd CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9 uA diode
+xmcmp FP CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 18 uA into fp
+xmcmn FN CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 18 uA into fn
 
 * correction transconductor
 xmc1t FP H1T CA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
@@ -81,12 +92,13 @@ xmh2n ON CH2 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd
 xmdb OUTP DB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ only equalizes the load
 
 * common-mode trim
-* the fast loop above covers only +-10 uA, less than the mismatch of the folding sources against the
-* sinks. TRIM integrates a share of the reference current against a fixed pull-up and sets a
-* controlled share of the folding current, 95 uA at balance. the narrow reference side keeps the
-* pull-down with low outputs about three times the pull-up, so the trim cannot stall.
-xmcrs TRIM VCM CMS VSS sky130_fd_pr__nfet_01v8_lvt w=1.05 l=1 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ about 1/24 of the reference current
-xmtu TRIM VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=5.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.21 uA pull-up
+* the fast loop covers only part of the mismatch of the folding sources against the sinks. TRIM
+* integrates one eighth of the sense current, mirrored, against one fifteenth of the reference
+* current, and sets a controlled share of the folding current. both shares are taken at the same
+* density, so the trim settles with the outputs at VCM whatever the tail carries, and its small
+* currents keep it far slower than the fast loop.
+xmtd CMU CMU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sense shares
+xmtu TRIM CMU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the diode, one share
 xmtp FP TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
 xmtn FN TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
 xmtc VDD TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=20 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 4 pF integrator, small while the trim is off

@@ -61,9 +61,9 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 FIRST_TRACK = 2.2
 TRACKS = [
-    "VSS", "ON", "OP", "OUTN", "OUTP", "DB", "CH2", "CH1", "CMS", "SN", "SP", "DP", "DN",
+    "VSS", "ON", "OP", "OUTN", "OUTP", "DB", "CH2", "CH1", "CMS", "SOP", "SON", "SR", "SN", "SP", "DP", "DN",
     "TAIL", "KS", "CS", "CD", "CC", "CB", "CA", "H2B", "H2T", "H1B", "H1T", "IB", "VCM",
-    "FN", "FP", "INIT", "INITB", "TRIM", "VBC", "FB", "VBP", "VDD", "PRN", "PRP",
+    "FN", "FP", "INIT", "INITB", "TRIM", "CMU", "CMD", "VBC", "FB", "VBP", "VDD", "PRN", "PRP",
     "SHIELD3", "XN", "SHIELD2", "XP", "SHIELD1",
 ]
 track_y = {name: FIRST_TRACK + TRACK_PITCH * k for k, name in enumerate(TRACKS)}
@@ -256,9 +256,9 @@ for args in [
 body_tap(nrow)
 gap(nrow, 0.6)
 for args in [
-    ("xmkd", "VBC", "VBC", "KS", 1.7, 0.3), ("xmcrs", "TRIM", "VCM", "CMS", 1.05, 1),
-    ("xmcr", "VDD", "VCM", "CMS", 14.95, 1), ("xmncp", "OP", "VCM", "SP", 20, 0.5),
-    ("xmspa", "FP", "OP", "CMS", 8, 1), ("xmsna", "FP", "ON", "CMS", 8, 1),
+    ("xmkd", "VBC", "VBC", "KS", 1.7, 0.3), ("xmcrs", "TRIM", "VCM", "SR", 1, 1),
+    ("xmcr", "CMD", "VCM", "SR", 14, 1), ("xmncp", "OP", "VCM", "SP", 20, 0.5),
+    ("xmspa", "VDD", "OP", "SOP", 7, 1), ("xmsna", "VDD", "ON", "SON", 7, 1),
     ("xmkp", "FP", "VBC", "DP", 40, 0.3),
 ]:
     mosfet(nrow, *args, lvt=True)
@@ -280,8 +280,8 @@ gap(nrow, 0.6)
 body_tap(nrow)
 gap(nrow, 0.6)
 for args in [
-    ("xmkn", "FN", "VBC", "DN", 40, 0.3), ("xmsnb", "FN", "ON", "CMS", 8, 1),
-    ("xmspb", "FN", "OP", "CMS", 8, 1), ("xmncn", "ON", "VCM", "SN", 20, 0.5),
+    ("xmkn", "FN", "VBC", "DN", 40, 0.3), ("xmsnb", "CMU", "ON", "SON", 1, 1),
+    ("xmspb", "CMU", "OP", "SOP", 1, 1), ("xmncn", "ON", "VCM", "SN", 20, 0.5),
     ("xmoo", "OP", "INIT", "ON", 2, 0.15), ("xmh1p", "OP", "CH1", "OUTP", 16, 0.15),
     ("xmh2n", "ON", "CH2", "OUTP", 16, 0.15), ("xmdb", "OUTP", "DB", "OUTN", 4, 0.15),
     ("xmh2p", "OP", "CH2", "OUTN", 16, 0.15), ("xmh1n", "ON", "CH1", "OUTN", 16, 0.15),
@@ -306,6 +306,10 @@ for name, near in [("xrca", "CA"), ("xrcb", "CB"), ("xrcc", "CC"), ("xrcd", "CD"
     gap(nrow, 0.7)
 gap(nrow, 0.6)
 resistor(nrow, "xrk", "KS", "TAIL", 46)
+gap(nrow, 0.7)
+for name, near, length in [("xrsop", "SOP", 17.5), ("xrson", "SON", 17.5), ("xrsr", "SR", 9.35)]:
+    resistor(nrow, name, near, "CMS", length)
+    gap(nrow, 0.7)
 gap(nrow, 1.2)
 N_END = nrow.x
 N_DEPTH = max(device[3] for device in nrow.devices)
@@ -350,7 +354,9 @@ well(prow, start, 2)
 gap(prow, 2.0)
 P_START = prow.x
 gap(prow, 1.4)
-for args in [("xmiinv", "INITB", "INIT", "VDD", 1, 0.15), ("xmtu", "TRIM", "VBP", "VDD", 1, 5.5),
+for args in [("xmiinv", "INITB", "INIT", "VDD", 1, 0.15), ("xmtd", "CMU", "CMU", "VDD", 2, 4), ("xmtu", "TRIM", "CMU", "VDD", 1, 4),
+             ("xmcd", "CMD", "CMD", "VDD", 8, 1), ("xmcmp", "FP", "CMD", "VDD", 16, 1),
+             ("xmcmn", "FN", "CMD", "VDD", 16, 1),
              ("xmkb", "VBC", "VBP", "VDD", 5.3, 1), ("xmbp", "FB", "VBP", "VDD", 14.5, 1)]:
     mosfet(prow, *args)
     gap(prow, 0.6)
@@ -364,7 +370,7 @@ body_tap(prow)
 gap(prow, 0.6)
 # folding sources, two fingers each: A B B A
 for name, drain in [("xmfp_a", "FP"), ("xmfn_a", "FN"), ("xmfn_b", "FN"), ("xmfp_b", "FP")]:
-    mosfet(prow, name, drain, "VBP", "VDD", 85, 1)
+    mosfet(prow, name, drain, "VBP", "VDD", 76.5, 1)
     gap(prow, 0.6)
 body_tap(prow)
 gap(prow, 0.6)

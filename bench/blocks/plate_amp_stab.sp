@@ -44,6 +44,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 xamp inp inn outp outn h1t h1b h2t h2b vcm ib init ch1 ch1b ch2 ch2b db dbb vddamp 0 plate_amp
+* the input nodes float once INIT has let them go; start them where INIT leaves them
+.nodeset v(xamp.xp)={vdd/2} v(xamp.xn)={vdd/2}
 
 * probe currents
 * the loops close inside the block, so each is measured as a two-port between internal nodes.

@@ -4,9 +4,9 @@
 
 The plate amplifier is a fully differential folded-cascode OTA with capacitive feedback. Each input node takes Cin from the sense pair and Cf from the opposite output, with back-to-back PMOS pseudo-resistors across Cf. Cin is 283 units and Cf is 5 units of one 3 um x 3 um MIM capacitor (19.8 fF at nominal), so Cin/Cf is 56.6 and the ratio holds over the MIM corners. This centres the time-averaged chopped gain at 50 at tt, with the 6.8% deadband, the finite loop gain and the settling into the load included.
 
-The lvt input pair runs at about 125 uA per device in weak inversion and is cascoded, because its own drain resistance would otherwise set the folding node resistance. Each folding node is fed by a fixed regular-Vth PMOS source of 112 uA, whose gate also biases the lvt output cascodes, so the difference of the two gate voltages gives the folding sources 0.36 V to 0.48 V of drain room over the corners. A second, controlled lvt PMOS source of about 47 uA per node belongs to the common-mode control. The NMOS output cascodes take VCM as their gate bias.
+The lvt input pair runs at about 125 uA per device in weak inversion and is cascoded, because its own drain resistance would otherwise set the folding node resistance. Each folding node is fed by a fixed regular-Vth PMOS source of 101 uA and an 18 uA share of the common-mode mirror, whose gate also biases the lvt output cascodes, so the difference of the two gate voltages gives the folding sources 0.36 V to 0.48 V of drain room over the corners. A second, controlled lvt PMOS source of about 47 uA per node belongs to the common-mode control. The NMOS output cascodes take VCM as their gate bias.
 
-The common-mode control has two paths. The fast path uses four lvt sense devices, two on each output, and each output drives one device into each folding node, so the differential currents cancel. Their 20 uA tail gives it a range of only about 10 uA either way. The slow path integrates on the node TRIM, which drives the gates of the controlled sources and carries a 4 pF lvt MOS capacitor. A narrow device beside the reference device of the fast path pulls TRIM down with about 1/24 of the reference current, and a 0.21 uA PMOS pulls it up, so TRIM settles where the reference device carries 5 uA to 7 uA. The controlled sources can fall from 95 uA to zero, far more than the imbalance between the folding sources and the sinks that mismatch, the corners or a starved correction tail produce. The reference side is half as wide as the sense side, so that at balance it carries only a quarter of the tail. By the operating points, with the outputs low it then pulls TRIM down 2.7 to 3.9 times harder than the pull-up lifts it, and with the outputs high only the pull-up acts, so TRIM always moves the right way. The trim devices come last in the netlist, so the mismatch draws of the other devices stay as they were.
+The common-mode control has two paths. The fast path is a degenerated lvt comparison on a 20 uA tail. Two sense devices on each output return their current to the supply, and a reference device with VCM on its gate feeds a PMOS diode that is mirrored, twice over, into both folding nodes. Only this one mirrored current reaches the amplifier, so a mismatch between sense devices moves the common mode alone and cannot act on the differential output. Every branch carries a res_high_po source resistor sized for the same drop of about 90 mV, which keeps the sensed level within 6 mV of the true common mode for 150 mV of differential output. The slow path integrates on the node TRIM, which drives the gates of the controlled sources and carries a 4 pF lvt MOS capacitor. One eighth of each output's sense current, mirrored at half strength, pulls TRIM up, and one fifteenth of the reference current pulls it down. Both shares are taken at the same current density, so TRIM settles with the outputs at VCM whatever the tail carries, and their sub-microampere currents keep the trim far slower than the fast path. The controlled sources can fall from 95 uA to zero, far more than the imbalance between the folding sources and the sinks that mismatch or the corners produce. The trim devices come last in the netlist, so the mismatch draws of the other devices stay as they were.
 
 The correction transconductor is four lvt devices with 4 kOhm source resistors on one 36 uA tail, wired so that a positive vc pulls current from the folding node of OUTP and moves the OTA output negative.
 
@@ -14,37 +14,48 @@ INIT holds both input nodes at VCM through PMOS clamps whose well sits on VCM, d
 
 | Quantity | Value |
 |---|---|
-| MOSFETs | 49 |
+| MOSFETs | 53 |
 | Input pair | nfet_01v8_lvt 200/0.25, 125 uA each, gm 2.9 mS at tt |
-| Folding sources | pfet_01v8 170/1 at 112 uA and pfet_01v8_lvt 80/2 at 47 uA, each side |
+| Folding sources | pfet_01v8 153/1 at 101 uA, pfet_01v8 16/1 mirror at 18 uA and pfet_01v8_lvt 80/2 at about 47 uA, each side |
 | Output branches | 10 uA, pfet_01v8_lvt 36/2 and nfet_01v8_lvt 20/0.5 cascodes |
 | Correction tail, CMFB tail | 36 uA, 20 uA |
-| Trim integrator | 0.21 uA pull-up, 4 pF, TRIM at 0.76 V to 1.27 V over the corners |
+| Trim integrator | shares of about 0.35 uA, 4 pF |
 | Supply current at tt | 0.339 mA from VDD, plus the 10 uA into IB |
 
 ## Results
 
-The block bench (bench/blocks/plate_amp_tb.sp) and the loop-gain deck (bench/blocks/plate_amp_stab.sp) were run at four corners with the current netlist. The deadband figures come from the same deck with DB high and CH1 low, where the outputs are unloaded. The output common mode is the operating point during INIT.
+The block bench (bench/blocks/plate_amp_tb.sp) and the loop-gain deck (bench/blocks/plate_amp_stab.sp) were run at four corners with the netlist that has the mirrored common-mode control (scratch copies in /work/runs/blk that differ from the committed decks only in the header path). The deadband figures come from the same deck with DB high and CH1 low, where the outputs are unloaded. The output common mode is the operating point during INIT. The DC open-loop gain comes from a scratch deck that drives the input pair's gates directly and sweeps the output from -0.3 V to +0.3 V differential.
 
 | Figure | tt | ss_cold | ff_cold | ss_hot |
 |---|---|---|---|---|
-| Time-averaged chopped gain | 49.88 | 50.19 | 50.13 | 49.49 |
-| Supply current (mA) | 0.339 | 0.330 | 0.335 | 0.340 |
-| Time constant in the deadband (ns) | 10.5 | 11.1 | 8.2 | 11.5 |
-| Time constant into the 2 pF load (ns) | 58 | 52 | 50 | 68 |
-| Loop gain with 1 MOhm loads | 35.7 | 41.0 | 42.3 | 29.4 |
-| Differential phase margin (deg) | 94.4 | 97.6 | 93.9 | 95.6 |
-| Differential unity-gain frequency (MHz) | 2.80 | 3.24 | 3.30 | 2.39 |
-| Common-mode phase margin (deg) | 51.5 | 59.8 | 52.8 | 52.6 |
-| Common-mode unity-gain frequency (MHz) | 2.37 | 3.01 | 2.82 | 2.08 |
-| Differential phase margin in the deadband (deg) | 101.7 | 103.8 | 99.9 | 105.2 |
-| Common-mode phase margin in the deadband (deg) | 70.3 | 75.3 | 71.5 | 70.8 |
-| Input-referred correction for vc = +0.2 V (mV) | -6.9 | -6.0 | -6.6 | -7.1 |
-| Output common mode against VCM (mV) | +20 | -3 | +17 | +21 |
+| Time-averaged chopped gain | 49.90 | 50.14 | 50.14 | 49.56 |
+| Supply current (mA) | 0.339 | 0.329 | 0.335 | 0.338 |
+| Time constant in the deadband (ns) | 8.8 | 9.8 | 6.7 | 10.8 |
+| Time constant into the 2 pF load (ns) | 55 | 52 | 46 | 65 |
+| Open-loop gain, DC, over +-0.3 V of output | 2256 to 2259 | 2516 to 2547 | 2755 to 2757 | 1846 to 1861 |
+| Loop gain with 1 MOhm loads | 37.0 | 41.8 | 44.2 | 31.0 |
+| Differential phase margin (deg) | 94.6 | 97.9 | 94.2 | 95.6 |
+| Differential unity-gain frequency (MHz) | 2.97 | 3.41 | 3.55 | 2.54 |
+| Common-mode phase margin (deg) | 57.9 | 62.5 | 58.5 | 58.6 |
+| Common-mode unity-gain frequency (MHz) | 2.88 | 2.55 | 3.47 | 2.29 |
+| Differential phase margin in the deadband (deg) | 84.1 | 77.7 | 74.0 | 93.4 |
+| Common-mode phase margin in the deadband (deg) | 53.2 | 67.0 | 49.7 | 60.6 |
+| Input-referred correction for vc = +0.2 V (mV) | 6.9 | 6.1 | 6.5 | 7.1 |
+| Output common mode against VCM (mV) | -7.4 | -8.6 | -0.6 | -10.8 |
+
+Over four tt mismatch samples the chopped gain of the plate_amp gain bench is 49.90 to 49.98 on the extracted cell and 49.87 to 50.10 on the schematic, against 47.69 to 51.57 and 49.63 to 51.30 with the earlier common-mode control (`signoff sim signoff/plate_amp.toml gain --corner tt --samples 4`, runs /work/runs/pa_mm2 and /work/runs/pa_mm). The open-loop gain of the same samples stays between 2193 and 2343 over the output range, where it spread from 867 to 27573 before.
 
 The differential phase margin exceeds 90 degrees, because the 1 kOhm source resistance in series with Cin and the chopper switch resistance in series with the load both add phase lead near crossover. The slow trim path adds phase lag to the common-mode loop near its crossover, which lowered the loaded common-mode margin from about 69 degrees to between 51.5 and 59.8 degrees. A DC sweep of the correction transconductor, with every hold node kept between 0.6 V and 1.2 V, gave a small-signal gm_c/gm_in of 0.033 to 0.040 over the four corners and at least 9.7 mV input-referred at |vc| = 0.5 V. That sweep was made before the trim was added and was not repeated. The transconductor and its tail are unchanged, and the bench gives the same correction at +0.2 V as before at all four corners. The block bench takes about 5 CPU seconds for its 70 us run.
 
 ## Design failures
+
+**Gain set by the sense devices' mismatch.** Over mismatch samples the plate amplifier's closed-loop chopped gain spread from 47.7 to 51.6 (extracted) with no loop acting, and the channel's path gains rose by up to 8%. A scratch deck that drives the input pair's gates and sweeps the output showed why. Its DC open-loop gain was 2183 without mismatch and flat, but 867 to 27573 over four tt samples, and it changed with the output level. Each folding node took one sense device from each output, so a threshold difference between the two devices on one output left a differential transconductance of the order of 4% of their 92 uS. That is more than the 1.6 uS of output conductance, so it raised or cancelled the output resistance sample by sample. The sense devices now return their current to the supply, and only the reference current reaches the folding nodes, through a diode mirrored equally into both. The open-loop gain of the same samples stays within 2193 to 2343 and the chopped gain within 49.90 to 49.98 (Results).
+
+**Common mode pulled down by the differential swing.** The weak-inversion sense devices added exponentially, so the sensed level rose with the differential output and the loop lowered the common mode by 44 mV for 150 mV of output swing. After a release with full-scale field the common mode therefore alternated by up to 30 mV from clock to clock and sat 14 mV below its INIT level, and startup_enable and startup_ramp read 40 us and 50 us (clean-clone run of commit 6c3e386). Source resistors of about 90 mV drop in every branch make the sensed level linear. The shift is now 6 mV for 150 mV of swing, and the start-up bench gives 2.5 us after EN and 12.5 us after the ramp at tt (`signoff sim signoff/norspin.toml startup --corner tt`, run /work/runs/n1_startup).
+
+**Trim faster than the fast loop.** The first version of the mirrored control took the trim's shares at the same 8 um width as the sense units. Its trim integrated about 3 uA against 4 pF, and the common mode oscillated between 0.7 V and 1.6 V from the first microseconds in the gain bench at tt (scratch run v_r1). The shares are now 1 um devices at the same density, with about 0.5 uA each, and the trim is slower again. With a pull-up taken from VBP instead of from the sense side, the outputs settled 80 mV to 100 mV below VCM, because the tail sits near the edge of saturation and its current no longer matched the pull-up (scratch runs v1 and v3_A). Taking both shares from the same comparison removed that.
+
+**Second operating point in the AC benches.** The input nodes have no DC path but the pseudo-resistors once INIT has let them go. At ff_cold the operating point of the loop-gain deck could settle them at 0.58 V with the outputs at 1.67 V, the reference side off and TRIM at the supply. pm_plate_amp_cm then read 0 degrees (`signoff sim signoff/norspin.toml stability --corner ff_cold`, run /work/runs/n1_stab_ff_cold). In operation INIT leaves the input nodes at VCM and Cin and Cf hold them there, and in that state the input pair draws 130 uA against 101 uA of fixed folding current, so the outputs are pulled back down. The stability, noise and loop-gain decks now start the input nodes at VCM with a nodeset, and the ff_cold margin reads 54.6 degrees (run /work/runs/n2_stab_ff_cold).
 
 The first operating point (scratch op deck, tt and ss_cold) put the input nodes at 0.64 V and 0.60 V instead of VCM, the tail in triode and the outputs at 1.2 V and 1.5 V. The NMOS input clamps tied the input nodes to VSS through their drain junctions, and the simulator's junction conductance against pseudo-resistors of about 2e12 Ohm set the DC level. The input clamps are now PMOS with their well on VCM, so no junction of an input node sees a rail, and INIT gets its own inverter.
 
