@@ -80,5 +80,5 @@ Dropping gear cut the run at tt by a third, but ff_cold still takes 47 CPU-minut
 
 The cold corners cost more per microsecond because Newton iterations rise at -40 C. A 12 us slice of the bench took 6.5 iterations per time point at tt, 6.6 at ff and 27 C, 9.1 at tt and -40 C and 13.5 at ff_cold (commit 82cf5d5), and neither reltol 5e-3, abstol 1e-10 nor vntol 1e-5 reduced the iteration count. Most time points sit within 100 ns of the bench phase edges, about 150 of them in each 2.5 us clock at tt. On the same ff_cold slice, the summer's eight res_xhigh_po resistors took 14% of the device load time (a copy with ideal resistors of the same values, used only to measure this).
 
-**Start-up with full-scale field.** Once the start-up bench held +1.5 mV on both plates, so that the loop removes a release with field, its settling figures rose from 2.5 to 5 us after EN and 12.5 to 17.5 us after the supply ramp to 40 us and 50 us at tt, ss_hot and ss_cold (clean-clone run of commit 6c3e386). Two things keep the plate amplifiers' output common mode more than 10 mV from its final value. While INIT shorts the two outputs, the common mode sits 13 to 16 mV high, and after the release it alternates between clocks by up to 30 mV, falling to about 3 mV only when the loop has removed the release ripple, about 30 us after INIT. The first was within 10 mV in the first channel, so a change in this session moved it, most likely the bias currents that the plate amplifier now receives. Neither was mended, and both rows stand in signoff/pending.
+**Start-up with full-scale field.** Once the start-up bench held +1.5 mV on both plates, so that the loop removes a release with field, its settling figures rose from 2.5 to 5 us after EN and 12.5 to 17.5 us after the supply ramp to 40 us and 50 us at tt, ss_hot and ss_cold (clean-clone run of commit 6c3e386). Two things keep the plate amplifiers' output common mode more than 10 mV from its final value. While INIT shorts the two outputs, the common mode sits 13 to 16 mV high, and after the release it alternates between clocks by up to 30 mV, falling to about 3 mV only when the loop has removed the release ripple, about 30 us after INIT. The first was within 10 mV in the first channel, so a change in this session moved it, most likely the bias currents that the plate amplifier now receives. Both came from the plate amplifier's common-mode sense, whose weak-inversion devices added exponentially, so that the sensed level followed the differential output (plate_amp.md, Design failures). With the degenerated and mirrored control the start-up bench gives 2.5 us after EN at all four corners, and 12.5 us at tt and ff_cold, 15 us at ss_hot and 17.5 us at ss_cold after the supply ramp (`signoff sim signoff/norspin.toml startup`, commit 909a4ae, runs /work/runs/n1_startup and /work/runs/n3_startup_CORNER).
 

@@ -37,6 +37,21 @@ The ripple-loop integrator's autozero loop with no pair sampling had 36.7 degree
 
 The comparator's trip points stay within 5 mV of the 75 mV threshold in both polarities at every crossing. The bias block's stimulus source and sink stay within 6% of 0.488 uA, and VCM sits at half the supply.
 
+## After the common-mode control was mirrored
+
+The plate amplifier's common-mode control was rebuilt (plate_amp.md, Design failures), and the stability bench was run again at the six crossings with the extracted cell (`signoff sim bench/crossed.toml stability -j 2`, commit 909a4ae, run /work/runs/n3_crossed_stab). The other benches of the table above do not contain the plate amplifier, except the noise estimate, which was not run again.
+
+| Corner | Plate amplifier loop gain | Phase margin, plate amplifier / common mode (deg) | Summer / common mode (deg) | Integrator (deg) |
+|---|---|---|---|---|
+| ss_cold_fast_rc | 40.0 | 96.1 / 61.3 | 76.1 / 68.5 | 53.7 |
+| ff_hot_low | 28.8 | 95.4 / 57.4 | 81.4 / 73.4 | 78.9 |
+| ff_hot_low_fast_rc | 27.5 | 93.9 / 56.1 | 74.9 / 67.3 | 75.5 |
+| ff_hot | 31.7 | 93.5 / 52.6 | 75.1 / 66.8 | 75.3 |
+| sf_cold | 40.4 | 96.5 / 59.9 | 79.8 / 72.3 | 45.7 |
+| fs_hot | 27.7 | 94.8 / 58.8 | 78.7 / 70.1 | 77.4 |
+
+The loop gain at fast and hot with the low supply rose from 23.5 to 25.1 to 27.5 to 28.8, still below the 30 of the gain budget, and the common-mode margin at ff_hot rose from 46.5 to 52.6 degrees.
+
 ## Open points
 
-The plate amplifier's loop gain falls to 23.5 to 25.1 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 1% there. The common-mode margin of the plate amplifier is 46.5 degrees at ff_hot, close to its limit. Neither is a failure of a row. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
+The plate amplifier's loop gain falls to 27.5 to 28.8 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 0.5% there. It is not a failure of a row. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
