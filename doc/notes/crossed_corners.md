@@ -54,4 +54,4 @@ The loop gain at fast and hot with the low supply rose from 23.5 to 25.1 to 27.5
 
 ## Open points
 
-The plate amplifier's loop gain falls to 27.5 to 28.8 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 0.5% there. It is not a failure of a row. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
+The plate amplifier's loop gain falls to 27.5 to 28.8 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 0.5% there. It is not a failure of a row, and it is a budget of the plan, not a limit of the specification. Three attempts are on record. The first plate amplifier gave 23.5 to 25.1. The mirrored common-mode control gave 27.5 to 28.8 (table above). Scratch variants of the block at ff, 1.62 V, 80 C with high passives then lengthened in turn the common-mode mirror (32/2), the output sinks (22/4), the PMOS cascodes (54/3) and the trim sources (120/3); the DC open-loop gain at zero output rose from 1770 to 1774, 1780, 1815 and 1796, at most 2.5% (scratch runs var_a to var_e, plate_amp gain and open-loop decks). The loss at 80 C and 1.62 V comes from the input pair's weak-inversion gm and the folding node, and another 10% needs a gain-boosted cascode, which was not built. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.

@@ -52,12 +52,27 @@ The channel bench now enables both plates at zero field, so these figures are no
 | 2 | own sampling pairs per amplifier, on a copy of the cells | 0.35% | r04 |
 | 3 | own pairs and the late copy of P2, on a copy of the cells | 0.14% (0.16% ss_hot, 0.21% ss_cold) | r07, r10, r11 |
 | 4 | own pairs and buses on the hold gates, P2 window latch in the phase driver, built into the blocks | 0.34% with the zero-field bench | channel, tt, commit 865df91 |
+| 5 | as 4, with the extracted plate amplifiers, the summer centred at 600 and the sense drives waiting for the outgoing bias pair | 0.11%, but 7.0% and 1.7% over two samples | channel, tt, commit f354f6b with `--samples 2` |
+| 6 | as 5, with the plate amplifier's common-mode sense mirrored into both folding nodes and degenerated | 0.11%, and 0.04% to 0.43% over the eight samples | channel, tt, commit 909a4ae with `--samples 8` |
 
 The first cut reads 0.3% to 9.7% over the mismatch samples (clean-clone run of commit 73cd411).
-| 5 | as 4, with the extracted plate amplifiers, the summer centred at 600 and the sense drives waiting for the outgoing bias pair | 0.11% | channel, tt, commit f354f6b with `--samples 2` |
 
 ## Over the mismatch samples
 
-Without mismatch the paths now agree to 0.11% at tt. Over the first two tt mismatch samples they do not. With the built loop and the schematic amplifiers the mismatch was 14.4% and 2.9% (ripple loop commit 22f9d28). With attempt 5 it is 7.0% and 1.7%, and the channel gain of the two samples is 645.0 and 621.7 against 599.7 without mismatch (`signoff sim signoff/norspin.toml channel --corner tt --samples 2`, commit f354f6b). In both samples amplifier A's path gain is 7% to 8% above its nominal 299.7, and B's is 0% to 7% above. A path gain above what Cin/Cf and the loop gain allow means that part of the signal reaches the output by another route when the amplifier carries its mismatch offset. That route was not found. Candidates not yet checked are the correction transconductor's share of the Hall signal through the folding nodes, the trim loop's response to the output common mode, and the pseudo-resistors across Cf at the large output levels that an uncorrected offset leaves. The row stays in signoff/pending with these figures.
+Without mismatch the paths agreed to 0.11% at tt after attempt 5, but over the first two tt mismatch samples they did not. With attempt 5 the mismatch was 7.0% and 1.7%, and the channel gain of the two samples was 645.0 and 621.7 against 599.7 without mismatch (`signoff sim signoff/norspin.toml channel --corner tt --samples 2`, commit f354f6b). The plate amplifier alone already spread. Its block bench with four tt mismatch samples, fixed hold nodes and no ripple loop gave a closed-loop chopped gain of 47.69 to 51.57 on the extracted cell, against 49.96 without mismatch (`signoff sim signoff/plate_amp.toml gain --corner tt --samples 4`, commit 6c3e386).
 
-The plate amplifier alone already spreads. Its block bench with four tt mismatch samples, fixed hold nodes and no ripple loop, gives a closed-loop chopped gain of 47.69 to 51.57 on the extracted cell and 49.63 to 51.30 on the schematic, against 49.96 and 49.90 without mismatch (`signoff sim signoff/plate_amp.toml gain --corner tt --samples 4`, commit 6c3e386). A capacitor ratio drawn from 283 and 5 units cannot move by that much, so the amplifier's own loop gain must change with mismatch, from the operating point that its folding sources and trim loop settle at. That is where the next attempt should start.
+The cause was the plate amplifier's fast common-mode loop. Each folding node took one weak-inversion sense device from each output, so a threshold difference between the two devices on one output left a differential transconductance of a few microsiemens at the outputs, more than the output conductance itself. The DC open-loop gain of the four samples was 867 to 27573 where it is 2183 without mismatch, and it changed with the output level, so the gain of each path depended on its own mismatch draws and on where its offset put the outputs (plate_amp.md, Design failures). Attempt 6 returns the sense current to the supply and brings only the reference current to the folding nodes, through one diode mirrored into both, with source resistors that keep the sensed level linear.
+
+| Sample | gain_a | gain_b | gain | gain_mismatch (%) | offset (uV) |
+|---|---|---|---|---|---|
+| none | 299.70 | 300.04 | 599.75 | 0.11 | 0.02 |
+| 1 | 298.87 | 298.68 | 597.55 | 0.06 | 1.22 |
+| 2 | 299.26 | 300.56 | 599.83 | 0.43 | 1.64 |
+| 3 | 299.45 | 299.89 | 599.40 | 0.15 | 4.57 |
+| 4 | 299.76 | 300.30 | 599.97 | 0.18 | 2.87 |
+| 5 | 298.93 | 299.95 | 598.88 | 0.34 | 1.71 |
+| 6 | 299.35 | 300.12 | 599.47 | 0.26 | 4.82 |
+| 7 | 299.39 | 300.06 | 599.46 | 0.22 | 5.81 |
+| 8 | 298.81 | 298.94 | 597.61 | 0.04 | 2.86 |
+
+These come from `signoff sim signoff/norspin.toml channel --corner tt --samples 8` on the extracted amplifiers at commit 909a4ae (run /work/runs/n3_channel_tt8). The worst sample reads 0.43% against the limit of 0.6%, and the channel gain stays within 597.6 to 600.0. The plate amplifier's gain bench gives 49.90 to 49.98 over its four samples on the extracted cell. What is left is of the size that the capacitor arrays and the summer's input resistors allow: Cf is five units, and the two paths' input resistors are separate devices.
