@@ -102,9 +102,13 @@ built yet says so, and the item stands in ``signoff/pending``.
        were 308.7 and 300.0 at tt (2.9%).
      - serious
      - Each amplifier has its own four sampling pairs, which sample it in every clock. The one
-       integrator, its autozero and its transfer serve A and B in alternate spin periods.
+       integrator, its autozero and its transfer serve A and B in alternate spin periods. Over
+       mismatch samples a second cause showed, the plate amplifier's common-mode sense devices
+       setting its differential output conductance, and their current now reaches the folding
+       nodes only through a mirror of the reference side.
      - Row ``gain_mismatch`` over the eight samples, rows ``gain`` and ``fullscale`` at every
-       corner, all on the extracted amplifiers.
+       corner, all on the extracted amplifiers, and the plate amplifier's gain bench over four
+       mismatch samples.
    * - R13
      - P2 was the AND of CLK and S1, and S1 overlaps the next clock, so P2 pulsed for about 10 ns at
        the start of every S2 clock and made a short, mistimed transfer.

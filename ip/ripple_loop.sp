@@ -1,7 +1,7 @@
 .subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P2 P1S1B P1S2B P1S3B P1S4B SA SB VDD VSS
 
 * mim sides in um, cs over ch sets the removal per serve period
-.param cs_side=26.57 ch_side=77.46
+.param cs_side=26.57 ch_side=92.06
 
 * bus of each amplifier, released while that amplifier transfers
 * the bus floats in its own transfer, so the served amplifier does not carry the sampling capacitors
@@ -84,10 +84,10 @@ xaz_p_in in_p zero_gate mid_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29
 xaz_p_out mid_p P2 out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
 
 * hold capacitors, integration capacitors of the served amplifier in P2
-xch_a1 HA1B HA1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
-xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
-xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
-xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 12 pF
+xch_a1 HA1B HA1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
+xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
+xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
+xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
 
 * hold switches
 xhold_a1t HA1T hold_a_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 kohm at the lowest swing, ss_cold

@@ -45,7 +45,7 @@ vstim stim 0 0
 vpol pol 0 0
 vhall hall 0 0
 xplate t1 t2 t3 t4 hall 0 hall_plate
-xspin t1 t2 t3 t4 iplatea senp senn stimsrca stimsnka stim pol sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch2 vdd 0 spin_matrix
+xspin t1 t2 t3 t4 iplatea senp senn stimsrca stimsnka stim pol sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 vdd 0 spin_matrix
 cwiresenp senp 0 30f
 cwiresenn senn 0 30f
 
