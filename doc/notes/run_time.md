@@ -54,11 +54,13 @@ No simulator setting removes the failed Newton attempts at -40 C. The Icarus bri
 
 ## Budgets
 
+The runs below use today's settings at commit d35b725, with other work sharing the machine at a load average of 3 to 5.
+
 | Bench | Corner | CPU today | Budget | Run |
 |---|---|---|---|---|
 | channel | tt | 307 to 595 s, by machine load | 360 s | `full/base2_tt`, `base_channel_tt` |
-| channel | ff_cold | about four times tt | 360 s | 50 us slices `x/b50`, `x/f50` |
-| selftest | tt | | 600 s | `st_tt` |
-| selftest | ff_cold | | 600 s | `st_ff_cold` |
+| channel | ff_cold | 1987 s | 360 s | `ch_ff_cold` |
+| selftest | tt | 837 s | 600 s | `st_tt` |
+| selftest | ff_cold | 2972 s | 600 s | `st_ff_cold` |
 
-The tt channel meets its budget of 6 CPU-minutes only on a lightly loaded machine. The cold corners cannot meet theirs while the phase driver makes Newton fail at every edge. Removing those failures would bring ff_cold close to the cost at ff and 27 C, less than half of today's. That needs a change to the phase driver's internal nodes, such as the real wiring and junction load of its first stages, and it has to be checked against the phase driver's own figures.
+Both self-tests passed the healthy test and failed the one with the stimulus held low. The tt channel meets its budget of 6 CPU-minutes only on a lightly loaded machine, and the tt self-test misses its budget of 10 by 40%. The cold corners cannot meet theirs while the phase driver makes Newton fail at every edge. Removing those failures would bring ff_cold close to the cost at ff and 27 C, less than half of today's. That needs a change to the phase driver's internal nodes, such as the real wiring and junction load of its first stages, and it has to be checked against the phase driver's own figures. Even then the self-test at every corner needs about half of today's cost at tt, which only fewer devices or fewer time points per clock can give.
