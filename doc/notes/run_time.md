@@ -63,4 +63,4 @@ The runs below use today's settings at commit d35b725, with other work sharing t
 | selftest | tt | 837 s | 600 s | `st_tt` |
 | selftest | ff_cold | 2972 s | 600 s | `st_ff_cold` |
 
-Both self-tests passed the healthy test and failed the one with the stimulus held low. The tt channel meets its budget of 6 CPU-minutes only on a lightly loaded machine, and the tt self-test misses its budget of 10 by 40%. The cold corners cannot meet theirs while the phase driver makes Newton fail at every edge. Removing those failures would bring ff_cold close to the cost at ff and 27 C, less than half of today's. That needs a change to the phase driver's internal nodes, such as the real wiring and junction load of its first stages, and it has to be checked against the phase driver's own figures. Even then the self-test at every corner needs about half of today's cost at tt, which only fewer devices or fewer time points per clock can give.
+Both self-tests passed the healthy test and failed the one with the stimulus held low. The tt channel meets its budget of 6 CPU-minutes only on a lightly loaded machine, and the tt self-test misses its budget of 10 by 40%. The cold corners cannot meet theirs while the phase driver makes Newton fail at every edge. Removing those failures would bring ff_cold close to the cost at ff and 27 C, less than half of today's. That needs a change to the phase driver's internal nodes, such as the real wiring and junction load of its first stages, and it has to be checked against the phase driver's own figures. Scaled by the iteration counts of the 3 us slices (1977 against 4657), the ff_cold self-test would then still take about 1250 CPU-s against 600, and the tt self-test already takes 837, so the self-test budget also needs fewer devices or fewer time points per clock.
