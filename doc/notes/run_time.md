@@ -8,7 +8,7 @@ A 50 us slice of the channel deck at tt (`x/b50`, run folders here are under /wo
 
 The same slice at ff_cold (`x/f50`) took 231 CPU-s, four times as much, with 4235 accepted and 1010 rejected points and 58,563 iterations, 11 for each point tried. Counting iterations point by point from 45 to 49.4 us (`x/f_iter45`) shows where they go. At each clock edge and at most phase edges, three or four Newton attempts fail after about 100 iterations each before a step of less than a picosecond converges. These failed attempts hold 72% of all iterations at ff_cold. At tt the same window has no attempt longer than 62 iterations. ngspice's Newton loop gives up a time point only after 100 iterations, whatever itl4 says, and itl4 of 5, 10 and 40 and itl1 of 30 gave identical counts to the iteration on a 20 us ff_cold slice.
 
-The failures come from the phase driver's logic at -40 C. The phase driver bench deck alone, 6 us at ff, took 5377 iterations at -40 C and 1778 at 27 C. Its clock input chain of two inverters alone, driven like the bench through 1 kOhm with 2 ns edges, took 1774 iterations at ff and -40 C and 898 at 27 C. The first inverter drives only the second one's gates, and its output falls in a few picoseconds. A capacitor of 20 fF on that node brought the count down to 819, 10 fF to 1378, and 5 fF changed nothing. The sizes of either inverter did not matter. As a measurement only, 20 fF on every node of the phase driver took a 3 us ff_cold slice of the channel from 4657 to 2828 iterations, against 1977 at ff and 27 C. The phase driver therefore holds most of the cold excess, and the remainder sits in other fast logic nodes. Adding capacitance is a circuit change and was not made here.
+The failures come from the phase driver's logic at -40 C. The phase driver bench deck alone, 6 us at ff, took 5377 iterations at -40 C and 1778 at 27 C. Its clock input chain of two inverters alone, driven like the bench through 1 kOhm with 2 ns edges, took 1774 iterations at ff and -40 C and 898 at 27 C. The first inverter drives only the second one's gates, so its output node carries a few femtofarads. A capacitor of 20 fF on that node brought the count down to 819, 10 fF to 1378, and 5 fF changed nothing. The sizes of either inverter did not matter. As a measurement only, 20 fF on every node of the phase driver took a 3 us ff_cold slice of the channel from 4657 to 2828 iterations, against 1977 at ff and 27 C. The phase driver therefore holds most of the cold excess, and the remainder sits in other fast logic nodes. Adding capacitance is a circuit change and was not made here.
 
 ## Measuring CPU time on this machine
 
