@@ -30,19 +30,19 @@ The extraction counts metal 4 over a bottom plate as capacitance between the pla
 
 ## Extraction
 
-The figures below come from `signoff extract signoff/plate_amp.toml plate_amp` on commit 1345b8b, with the schematic stand-in described under Results.
+The figures below come from `signoff extract signoff/plate_amp.toml plate_amp` on commit 909a4ae, the cell with the mirrored common-mode control, and the schematic stand-in described under Results.
 
 | Quantity | Extracted | Schematic |
 |---|---|---|
-| MOSFETs | 58 | 49 |
+| MOSFETs | 62 | 53 |
 | MIM capacitors | 722 (576 active, 146 dummies shorted) | 4 instances, 576 units |
-| res_high_po | 5 | 5 |
-| Parasitic capacitors | 367, 2.72 pF in total | 10 wire loads, 0.16 pF in total |
-| XP, XN total parasitic, including the coupling to INP and INN | 495 fF, 496 fF | 10 fF each |
-| OP, ON total parasitic | 102 fF, 101 fF | 20 fF each |
+| res_high_po | 8 | 8 |
+| Parasitic capacitors | 511, 2.89 pF in total | 10 wire loads, 0.16 pF in total |
+| XP, XN total parasitic, including the coupling to INP and INN | 496 fF, 500 fF | 10 fF each |
+| OP, ON total parasitic | 103 fF, 101 fF | 20 fF each |
 | INP to XP, INN to XN | 378 fF (1.34 fF a unit) | |
-| ON to XP, OP to XN | 6.48 fF, 6.50 fF (1.30 fF a unit) | |
-| OP to XP, ON to XN | 0.30 fF, 0.14 fF | |
+| ON to XP, OP to XN | 6.48 fF, 6.55 fF (1.30 fF a unit) | |
+| OP to XP, ON to XN | 0.12 fF, 0.14 fF | |
 
 The extracted block is slower to simulate than the schematic, because every unit is a device of its own: the gain deck below takes 3.7 CPU-seconds on the extracted cell against 2.5 on the schematic at ss_hot.
 
