@@ -56,7 +56,8 @@ Operation
 
 After EN rises and the bias block reports READY, the sequencer holds the amplifier input nodes at VDD/2
 for eight clocks (INIT). The ripple-reduction loop then serves each amplifier once every 20 us and removes
-its offset ripple in one to two serves. Each sense pair of the spinning matrix closes only after the
+72% to 80% of its offset ripple in each serve, so that a release with full-scale field has settled to a few
+millivolts at the amplifier output within 40 us. Each sense pair of the spinning matrix closes only after the
 outgoing bias pair has opened, so the amplifier inputs see no glitch at the spin edges.
 
 The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
@@ -83,13 +84,12 @@ Characteristics
 ---------------
 
 The figures at the four sign-off corners are in the results table of the README, with the run that
-made them: the clean-clone run of commit 6c3e386, with the plate amplifiers simulated from their
-extraction. Without mismatch the channel gain is 596.8 to 603.9 at every corner, the residual offset is
-below 0.2 uV, and the ripple loop leaves at most 7.7 uV of 200 kHz ripple at either amplifier in any
-10 us window. Over the mismatch samples the residual offset stays below 18 uV and the ripple at least
-44 dB below its loop-open level. The supply current is 2.09 mA at tt, including both plates' 1 mA.
-
-Two limits are not met. Over the mismatch samples the gain of the two paths differs by up to 7.7% and
-the channel gain reads up to 650, so the gain limit holds only without mismatch. With full-scale
-field present at enable, the plate amplifiers' output common mode takes 40 us after EN and 50 us after a
-supply ramp to settle within 10 mV.
+made them: the clean-clone run of commit 7c4a00a, with the plate amplifiers simulated from their
+extraction. Without mismatch the channel gain is 595.2 to 603.7 at the four corners, the residual offset
+is below 0.1 uV, and the ripple loop leaves 1.7 uV of 200 kHz ripple at either amplifier in the worst
+10 us window at tt, 9.5 uV at ss_cold, 16.3 uV at ss_hot and 55.6 uV at ff_cold. Over the mismatch
+samples the channel gain stays within 593.2 to 603.7, the two paths agree to 0.42% over the eight tt
+samples, the residual offset stays below 6 uV, and the ripple is at least 33 dB below its loop-open
+level. With full-scale field present at enable, the plate amplifiers' output common mode settles within
+10 mV in 2.5 us after EN and 12.5 us to 17.5 us after a supply ramp. The supply current is 2.09 mA at
+tt, including both plates' 1 mA.
