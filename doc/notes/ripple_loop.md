@@ -80,6 +80,17 @@ The loop removed 102% to 112% of the ripple in each serve at tt and ss_cold in t
 
 At ss_cold nothing grows, but the windowed ripple sits near 200 uV in the windows between a serve and the next one, the lag of the loop behind the amplifiers' own drift. At tt the ripple is 10 to 21 uV up to 500 us, with both corrections stepping by +10 uV per serve. Near 505 us both amplifiers at once began to drift the other way, each serve then moved the correction by -48 uV, and the ripple rose to 120 to 300 uV. Another change followed near 975 us. Both held corrections moved by at most 2.7 uV between serves over the whole run, so the growth is not a drift of the held correction. It is the loop following a plate amplifier offset whose rate of change itself changes, in both amplifiers alike.
 
+### After the common-mode control and the hold capacitors changed
+
+`make drift` was run again on commit 7c4a00a, with the mirrored common-mode control and 17 pF hold capacitors (`signoff sim bench/records.toml drift -j 3`, run /work/runs/n9_drift).
+
+| Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Growth A / B | Held drift A / B (uV per 20 us) |
+|---|---|---|---|---|
+| tt | 0.35 / 1.36 / 0.37 | 0.35 / 0.63 / 0.42 | 1.07 / 1.19 | 0.002 / 0.002 |
+| ff, 1.98 V, 80 C | 506 / 512 / 535 | 505 / 490 / 537 | 1.06 / 1.06 | -1.07 / -1.07 |
+
+At tt every window stays below 1.4 uV to 1 ms. At ff, 1.98 V and 80 C the windows do not grow, and the held corrections move by about 1 uV between serves, but every window holds 280 to 540 uV. The served amplifier's window alternates between about 280 and 505 uV, and the channel output's mean moves from 0.40 mV to 0.52 mV over the run, so the amplifiers' output offset keeps moving and the loop follows it one serve behind. At ss_hot, also at 80 C but at 1.62 V, the channel's worst window is 16 uV. The source at ff and 80 C was not found, and the floor stands in signoff/pending. The ss_cold run had not finished when this was written.
+
 ## Open points
 
 The plate amplifiers' output offset drifts by 2 uV/us at tt and 11 uV/us at ss_cold, and its rate changes over the 1 ms run. Plate currents, the amplifiers' trim node and the summer output stay constant while it does (sc3, sc4, tt1). Its source in plate_amp was not looked for here. Until it is removed, the closed-loop ripple floor at ss_cold is about ten times the 20 uV budget, and a faster loop (a larger removal fraction) would not help, since the removal is already about 1 in the channel.
