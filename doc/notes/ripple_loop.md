@@ -87,9 +87,10 @@ At ss_cold nothing grows, but the windowed ripple sits near 200 uV in the window
 | Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Growth A / B | Held drift A / B (uV per 20 us) |
 |---|---|---|---|---|
 | tt | 0.35 / 1.36 / 0.37 | 0.35 / 0.63 / 0.42 | 1.07 / 1.19 | 0.002 / 0.002 |
+| ss_cold | 0.87 / 0.46 / 0.48 | 0.82 / 0.15 / 0.15 | 0.55 / 0.19 | 0.022 / 0.013 |
 | ff, 1.98 V, 80 C | 506 / 512 / 535 | 505 / 490 / 537 | 1.06 / 1.06 | -1.07 / -1.07 |
 
-At tt every window stays below 1.4 uV to 1 ms. At ff, 1.98 V and 80 C the windows do not grow, and the held corrections move by about 1 uV between serves, but every window holds 280 to 540 uV. The served amplifier's window alternates between about 280 and 505 uV, and the channel output's mean moves from 0.40 mV to 0.52 mV over the run, so the amplifiers' output offset keeps moving and the loop follows it one serve behind. At ss_hot, also at 80 C but at 1.62 V, the channel's worst window is 16 uV. The source at ff and 80 C was not found, and the floor stands in signoff/pending. The ss_cold run had not finished when this was written.
+At tt every window stays below 1.4 uV to 1 ms, and at ss_cold below 0.9 uV, falling over the run. At ff, 1.98 V and 80 C the windows do not grow, and the held corrections move by about 1 uV between serves, but every window holds 280 to 540 uV. The served amplifier's window alternates between about 280 and 505 uV, and the channel output's mean moves from 0.40 mV to 0.52 mV over the run, so the amplifiers' output offset keeps moving and the loop follows it one serve behind. At ss_hot, also at 80 C but at 1.62 V, the channel's worst window is 16 uV. The source at ff and 80 C was not found, and the floor stands in signoff/pending.
 
 ## Open points
 
