@@ -41,8 +41,6 @@ btemperature temperature 0 v=temper
 
 xdut vdd 0 en iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 clk s1 s2 s3 s4 c1 c2 sela selb thp thn outp outn
 + ready init hold stim pol strobe cmp norspin
-* the plate amplifiers' input nodes float once INIT has let them go; start them where INIT leaves them
-.nodeset v(xdut.xampa.xp)={vdd/2} v(xdut.xampa.xn)={vdd/2} v(xdut.xampb.xp)={vdd/2} v(xdut.xampb.xn)={vdd/2}
 coutp outp 0 2p
 coutn outn 0 2p
 

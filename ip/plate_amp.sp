@@ -45,10 +45,9 @@ xmsn SN IB VSS VSS sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=
 
 * common-mode feedback
 * the sense devices return their current to the supply, and only the reference side acts on the
-* amplifier, through one diode mirrored equally into both folding nodes. a sense device's mismatch
-* then moves the common mode alone; fed straight into a folding node it set the differential output
-* conductance, and the open-loop gain spread from 870 to 27000 over mismatch samples. the equal drop
-* in every branch keeps the sensed level linear over the output swing.
+* amplifier, through one diode mirrored equally into both folding nodes, so a sense device's mismatch
+* moves the common mode alone and never the differential output conductance. the equal drop in every
+* branch keeps the sensed level linear over the output swing.
 xmct CMS IB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA tail
 xmspa VDD OP SOP VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ low vgs for the tail's room
 xmspb CMU OP SOP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one eighth for the trim
@@ -59,9 +58,9 @@ xrson SON CMS VSS sky130_fd_pr__res_high_po w=0.35 l=17.5 $ 90 mv drop, linear t
 xmcr CMD VCM SR VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ the sense density at balance
 xmcrs TRIM VCM SR VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one fifteenth for the trim
 xrsr SR CMS VSS sky130_fd_pr__res_high_po w=0.35 l=9.35 $ 8/15 of the sense resistor, same drop
-xmcd CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 9 uA diode
-xmcmp FP CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 18 uA into fp
-xmcmn FN CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 18 uA into fn
+xmcd CMD CMD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8.6 uA diode at tt
+xmcmp FP CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 16 uA into fp
+xmcmn FN CMD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the diode, 16 uA into fn
 
 * correction transconductor
 xmc1t FP H1T CA VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for low gate level
@@ -99,8 +98,8 @@ xmdb OUTP DB OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=
 * currents keep it far slower than the fast loop.
 xmtd CMU CMU VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two sense shares
 xmtu TRIM CMU VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the diode, one share
-xmtp FP TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
-xmtn FN TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 47 uA at low vdsat, long for output resistance
+xmtp FP TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 35 uA at tt at low vdsat, long for output resistance
+xmtn FN TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 35 uA at tt at low vdsat, long for output resistance
 xmtc VDD TRIM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=38 l=20 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 4 pF integrator, small while the trim is off
 
 .ends plate_amp

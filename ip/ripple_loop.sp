@@ -85,9 +85,9 @@ xaz_p_out mid_p P2 out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 
 * hold capacitors, integration capacitors of the served amplifier in P2
 xch_a1 HA1B HA1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
-xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
-xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
-xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
+xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
+xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
+xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
 
 * hold switches
 xhold_a1t HA1T hold_a_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 kohm at the lowest swing, ss_cold

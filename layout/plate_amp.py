@@ -61,7 +61,8 @@ TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4
 FIRST_TRACK = 2.2
 TRACKS = [
-    "VSS", "ON", "OP", "OUTN", "OUTP", "DB", "CH2", "CH1", "CMS", "SOP", "SON", "SR", "SN", "SP", "DP", "DN",
+    "VSS", "ON", "OP", "OUTN", "OUTP", "DB", "CH2", "CH1", "CMS", "SOP", "SON", "SR", "SN", "SP",
+    "DP", "DN",
     "TAIL", "KS", "CS", "CD", "CC", "CB", "CA", "H2B", "H2T", "H1B", "H1T", "IB", "VCM",
     "FN", "FP", "INIT", "INITB", "TRIM", "CMU", "CMD", "VBC", "FB", "VBP", "VDD", "PRN", "PRP",
     "SHIELD3", "XN", "SHIELD2", "XP", "SHIELD1",
@@ -354,7 +355,8 @@ well(prow, start, 2)
 gap(prow, 2.0)
 P_START = prow.x
 gap(prow, 1.4)
-for args in [("xmiinv", "INITB", "INIT", "VDD", 1, 0.15), ("xmtd", "CMU", "CMU", "VDD", 2, 4), ("xmtu", "TRIM", "CMU", "VDD", 1, 4),
+for args in [("xmiinv", "INITB", "INIT", "VDD", 1, 0.15), ("xmtd", "CMU", "CMU", "VDD", 2, 4),
+             ("xmtu", "TRIM", "CMU", "VDD", 1, 4),
              ("xmcd", "CMD", "CMD", "VDD", 8, 1), ("xmcmp", "FP", "CMD", "VDD", 16, 1),
              ("xmcmn", "FN", "CMD", "VDD", 16, 1),
              ("xmkb", "VBC", "VBP", "VDD", 5.3, 1), ("xmbp", "FB", "VBP", "VDD", 14.5, 1)]:
