@@ -8,14 +8,16 @@ xdut clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch
 + p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 
 * gate loads of the channel, both spinning matrices and plate amplifiers and the ripple loop
-csk1 sk1 0 75f
-csk2 sk2 0 75f
-csk3 sk3 0 75f
-csk4 sk4 0 75f
-cbk1 bk1 0 370f
-cbk2 bk2 0 370f
-cbk3 bk3 0 370f
-cbk4 bk4 0 370f
+* (the sense and bias loads grew by 1.44 when the matrices' nfets went from 0.15 to 0.18 um long
+* at the same W/L)
+csk1 sk1 0 108f
+csk2 sk2 0 108f
+csk3 sk3 0 108f
+csk4 sk4 0 108f
+cbk1 bk1 0 533f
+cbk2 bk2 0 533f
+cbk3 bk3 0 533f
+cbk4 bk4 0 533f
 cch1 ch1 0 130f
 cch2 ch2 0 130f
 cdb db 0 15f

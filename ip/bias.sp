@@ -1,14 +1,19 @@
 .subckt bias VDD VSS EN IREF IPLATEA IPLATEB STIMSRCA STIMSNKA STIMSRCB STIMSNKB VCM READY IBA IBB IBS IBR
 
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
+* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
+* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
+* tripled the channel's simulation time there (doc/notes/run_time.md).
+
 * enable
 xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic inverter
 
 * reference, 10 uA in
 * The copies' drains sit at the pmos rails, 0.33 V at ss_cold against the diode's 0.8 V,
 * so all three are long to keep that difference from moving their current
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA diode, long against drain voltage
-xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the reference off
+xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pulls the reference off
 xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
 xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
 
@@ -49,23 +54,23 @@ xstimref vbns vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=1
 xstimdiode vbns vbns VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=4 nf=20 ad=58 as=58 pd=400.58 ps=400.58 $ near threshold at 10 uA, fingers as wide as a sink
 xstimsnka STIMSNKA vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
 xstimsnkb STIMSNKB vbns VSS VSS sky130_fd_pr__nfet_01v8 w=9.76 l=4 ad=2.83 as=2.83 pd=20.1 ps=20.1 $ 1/20.48 of the diode
-xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the sinks off
+xvbnsoff vbns enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pulls the sinks off
 
 * common mode, vdd/2 from 2 x 20 kohm with 5 pf to hold it
 xrtop VDD VCM VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm
 xrbot VCM vcmb VSS sky130_fd_pr__res_high_po w=1 l=60 $ 20 kohm
-xvcmon vcmb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ few ohm against 20 kohm
+xvcmon vcmb EN VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ few ohm against 20 kohm
 xcvcm VCM VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf
 
 * ready, 10 uA against 5 uA into 5 pf: about 1 us after the rails are up
 xrdysrc rdyc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
 xrdysnk rdyc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a reference
-xrdyoff rdyc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets the delay
+xrdyoff rdyc enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ resets the delay
 xcrdy rdyc VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf, about 1 us
 xrdy1p rdyb rdyc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xrdy1n rdyb rdyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xrdy1n rdyb rdyc VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic inverter
 xrdy2p READY rdyb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xrdy2n READY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xrdy2n READY rdyb VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic inverter
 
 * wire loads
 cwireplatea IPLATEA VSS 50f

@@ -1,5 +1,10 @@
 .subckt comparator INP INN THP THN POL STROBE CMP VDD VSS
 
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
+* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
+* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
+* tripled the channel's simulation time there (doc/notes/run_time.md).
+
 * threshold polarity switches
 * Threshold nodes sit near VCM. A pfet pair passes them with POL low and an
 * nfet pair with POL high, so no inverter is needed for POL.
@@ -18,20 +23,20 @@ xctb VSS TB sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds the switched thre
 * and the reset devices one sharp edge, so the tail is off before the reset
 * pulls the latch up and the held decision is not disturbed.
 xk1p CKB STROBE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
-xk1n CKB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
+xk1n CKB STROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
 xk2p CK CKB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the tail and four reset gates
-xk2n CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the tail and four reset gates
+xk2n CK CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ drives the tail and four reset gates
 
 * strongarm input stage
-xmt TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for a fast start of the evaluation
+xmt TAIL CK VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ wide for a fast start of the evaluation
 xm1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 0.81 V common mode, area for about 5 mV of offset
 xm2 DN INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 0.81 V common mode, area for about 5 mV of offset
 xm3 DP TA TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 0.81 V common mode, area for about 5 mV of offset
 xm4 DN TB TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for the 0.81 V common mode, area for about 5 mV of offset
 
 * regenerative latch
-xm5 LN LP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for speed
-xm6 LP LN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short for speed
+xm5 LN LP DP VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ short for speed
+xm6 LP LN DN VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ short for speed
 xm7 LN LP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt to regenerate at 1.62 V
 xm8 LP LN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt to regenerate at 1.62 V
 
@@ -56,21 +61,21 @@ xcln VSS LN sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, within step control
 * straight from the latch nodes, the output latch kicked them while they
 * regenerated and the last decision biased the next one.
 xip SET LN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
-xin SET LN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
+xin SET LN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
 xjp RST LP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
-xjn RST LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
+xjn RST LP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
 
 * nor sr latch
 * SET and RST are both low in reset, which is the hold state, so the last
 * decision stays on CMP until the next strobe.
 xq1p QS RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfet, twice minimum
 xq2p CMP QB QS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfet, twice minimum
-xq1n CMP RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
-xq2n CMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
+xq1n CMP RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
+xq2n CMP QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
 xb1p BS SET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfet, twice minimum
 xb2p QB CMP BS VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pfet, twice minimum
-xb1n QB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
-xb2n QB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic size
+xb1n QB SET VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
+xb2n QB CMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ smallest logic size at 0.18 um
 
 * wire loads
 cw1 DP VSS 2f

@@ -76,7 +76,7 @@ xmcs CS IB VSS VSS sky130_fd_pr__nfet_01v8 w=28.8 l=1 ad=8.352 as=8.352 pd=58.18
 * init clamps
 * the input clamps are pmos with their well on VCM, so no junction of the input node sees a rail
 xmiinv INITB INIT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xmiinvn INITB INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
+xmiinvn INITB INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic inverter, 0.18 um as in every block (phase_driver.sp)
 xmip XP INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
 xmin XN INITB VCM VCM sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, little charge on release
 * the outputs are shorted to each other, not clamped to vcm: clamped outputs fed 40 uA into the

@@ -1,5 +1,10 @@
 .subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P2 P1S1B P1S2B P1S3B P1S4B SA SB VDD VSS
 
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
+* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
+* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
+* tripled the channel's simulation time there (doc/notes/run_time.md).
+
 * mim sides in um, cs over ch sets the removal per serve period
 .param cs_side=26.57 ch_side=92.06
 
@@ -115,36 +120,36 @@ xinit_cm_b2 HB2B init_inv VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0
 
 * init inverter
 xinit_inv_p init_inv INIT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
-xinit_inv_n init_inv INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+xinit_inv_n init_inv INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.18 ad=0.146 as=0.146 pd=1.59 ps=1.59 ; logic
 
 * transfer enable, low while HOLD or INIT
 * init also blocks transfers, since the short alone drains a transfer only slowly.
 xen_p1 enable_mid HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
 xen_p2 enable INIT enable_mid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
-xen_n1 enable HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
-xen_n2 enable INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; logic
+xen_n1 enable HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.18 ad=0.146 as=0.146 pd=1.59 ps=1.59 ; logic
+xen_n2 enable INIT VSS VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.18 ad=0.146 as=0.146 pd=1.59 ps=1.59 ; logic
 
 * hold gate A, low for P2 and SA and enable
 xga_p1 hold_a_gate P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xga_p2 hold_a_gate SA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xga_p3 hold_a_gate enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
-xga_n1 hold_a_gate P2 ga_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
-xga_n2 ga_1 SA ga_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
-xga_n3 ga_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xga_n1 hold_a_gate P2 ga_1 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
+xga_n2 ga_1 SA ga_2 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
+xga_n3 ga_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
 
 * hold gate B
 xgb_p1 hold_b_gate P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xgb_p2 hold_b_gate SB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xgb_p3 hold_b_gate enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
-xgb_n1 hold_b_gate P2 gb_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
-xgb_n2 gb_1 SB gb_2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
-xgb_n3 gb_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; three in series
+xgb_n1 hold_b_gate P2 gb_1 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
+xgb_n2 gb_1 SB gb_2 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
+xgb_n3 gb_2 enable VSS VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; three in series
 
 * autozero gate, low once both hold gates are high
 xgz_p1 zero_gate hold_a_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
 xgz_p2 zero_gate hold_b_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
-xgz_n1 zero_gate hold_a_gate gz_1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
-xgz_n2 gz_1 hold_b_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; two in series
+xgz_n1 zero_gate hold_a_gate gz_1 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; two in series
+xgz_n2 gz_1 hold_b_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; two in series
 
 * wire loads
 cw_bus_ap bus_ap VSS 80f

@@ -1,54 +1,59 @@
 .subckt spin_matrix P1 P2 P3 P4 IPLATE SENP SENN STIMSRC STIMSNK STIM POL SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 VDD VSS
 
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
+* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
+* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
+* tripled the channel's simulation time there (doc/notes/run_time.md).
+
 * bias in, plate terminals sit at 0.1 to 0.8 V so nfets pass the top too
-* 60/0.15: about 40 ohm at ss_hot with 0.75 V on the source
-xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 40 ohm at ss_hot
-xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 40 ohm at ss_hot
-xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 40 ohm at ss_hot
-xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 40 ohm at ss_hot
+* 72/0.18: about 40 ohm at ss_hot with 0.75 V on the source
+xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
+xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
+xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
+xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
 
 * bias out to vss
-* 40/0.15: about 10 ohm with full gate drive, 5 mV at 0.5 mA
-xbiasout1 P3 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout2 P4 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10 ohm, 5 mV at 0.5 mA
+* 48/0.18: about 10 ohm with full gate drive, 5 mV at 0.5 mA
+xbiasout1 P3 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
+xbiasout2 P4 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
+xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
+xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
 
 * sense pair, swapped in s2 and s4
-* 10/0.15: under 100 ohm
-xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensep4 SENP SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensen1 SENN SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensen2 SENN SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensen3 SENN SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
-xsensen4 SENN SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 100 ohm
+* 12/0.18: under 100 ohm
+xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensep4 SENP SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensen1 SENN SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensen2 SENN SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensen3 SENN SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+xsensen4 SENN SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
 
 * stimulus enable
-* 1/0.15 everywhere below: half a microamp flows
-xstimsrc STIMSRC STIM srcon VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xstimsnk STIMSNK STIM snkon VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+* 1.2/0.18 everywhere below: half a microamp flows
+xstimsrc STIMSRC STIM srcon VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xstimsnk STIMSNK STIM snkon VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
 
 * polarity swap
 xpolinvp polb POL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter
-xpolinvn polb POL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic inverter
-xpolsx srcon polb stimx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xpolsy snkon polb stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xpolcx snkon POL stimx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xpolcy srcon POL stimy VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xpolinvn polb POL VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ logic inverter
+xpolsx srcon polb stimx VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xpolsy snkon polb stimy VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xpolcx snkon POL stimx VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xpolcy srcon POL stimy VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
 
 * stimulus steering onto the plate terminals of the active sense pair
 * In spin phase k a positive hall voltage raises terminal k+1 against k-1, so stimx goes to k+1.
 * The sense switches carry no stimulus current this way.
-xsteerx1 stimx SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteery1 stimy SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteerx2 stimx SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteery2 stimy SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteerx3 stimx SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteery3 stimy SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteerx4 stimx SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
-xsteery4 stimy SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a microamp
+xsteerx1 stimx SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteery1 stimy SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteerx2 stimx SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteery2 stimy SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteerx3 stimx SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteery3 stimy SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteerx4 stimx SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
+xsteery4 stimy SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ half a microamp
 
 * wire loads
 cwire1 P1 VSS 20f

@@ -250,7 +250,7 @@ N_START = nrow.x
 for args in [
     ("xmib", "IB", "IB", "VSS", 8, 1), ("xmb1", "VBP", "IB", "VSS", 8, 1),
     ("xmct", "CMS", "IB", "VSS", 16, 1), ("xmcs", "CS", "IB", "VSS", 28.8, 1),
-    ("xmsp", "SP", "IB", "VSS", 11, 2), ("xmiinvn", "INITB", "INIT", "VSS", 0.5, 0.15),
+    ("xmsp", "SP", "IB", "VSS", 11, 2), ("xmiinvn", "INITB", "INIT", "VSS", 0.6, 0.18),
 ]:
     mosfet(nrow, *args)
     gap(nrow, 0.6)

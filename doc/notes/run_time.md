@@ -10,6 +10,39 @@ The same slice at ff_cold (`x/f50`) took 231 CPU-s, four times as much, with 423
 
 The failures come from the phase driver's logic at -40 C. The phase driver bench deck alone, 6 us at ff, took 5377 iterations at -40 C and 1778 at 27 C. Its clock input chain of two inverters alone, driven like the bench through 1 kOhm with 2 ns edges, took 1774 iterations at ff and -40 C and 898 at 27 C. The first inverter drives only the second one's gates, so its output node carries a few femtofarads. A capacitor of 20 fF on that node brought the count down to 819, 10 fF to 1378, and 5 fF changed nothing. The sizes of either inverter did not matter. As a measurement only, 20 fF on every node of the phase driver took a 3 us ff_cold slice of the channel from 4657 to 2828 iterations, against 1977 at ff and 27 C. The phase driver therefore holds most of the cold excess, and the remainder sits in other fast logic nodes. Adding capacitance is a circuit change and was not made here.
 
+## The cause at -40 C: the kit's 0.15 um nfet
+
+The failures follow one device model. Run folders of this section are under /work/runs/s1. The clock input chain above (two inverters, ff, 1.98 V, -40 C, 10 us) was run again with one transistor at a time replaced by a level-1 model of similar strength (`cold/c12_*`). Replacing either pfet changed nothing (1781 and 1806 iterations). Replacing either nfet removed the excess (926 and 983), so the kit's nfet_01v8 model is where Newton fails. The count does not grow smoothly as the temperature falls. It is 883 at -15 C, about 1350 from -35 C to -20 C and 1774 at -40 C, so whole failed attempts of 100 iterations are added or removed. A sweep of that nfet's drain current in 1 mV steps found no kink and no negative conductance. Stepping the chain one time point at a time (`cold/c12s.sp`) showed two failed attempts of about 105 iterations at the falling clock edge: one while the first inverter switches, with its input at 1.39 V, and one while the second inverter's output rings 86 mV below ground.
+
+The failures depend on the nfet's length, not its width or threshold. With every nfet of the chain at 0.18 um instead of 0.15 um the count is 885, the same as at 27 C, and 0.2, 0.25, 0.35 and 0.5 um give 860 to 766. The lvt nfet at 0.15 um fails like the standard one (1751). The kit models 0.15 um and 0.18 um nfets with different bins, and only the 0.15 um bin fails at -40 C on the fast corner.
+
+The same held for the whole channel. On a 30 us ff_cold slice of the channel deck of commit d3d8e7c (`ff_cold`, 31,116 iterations and 120 CPU-s), lengthening the standard nfets of 0.15 um from 0.15 to 0.18 um gave these counts. The tt slice (`tt`) took 9295.
+
+| nfets at 0.18 um, width unchanged | Iterations | Accepted points | Run |
+|---|---|---|---|
+| none, as at commit d3d8e7c | 31,116 | 2452 | `ff_cold` |
+| every block | 9891 | 1755 | `w1` |
+| phase driver | 16,482 | 1929 | `w2` |
+| spin matrices | 27,688 | 2346 | `w3` |
+| ripple loop, comparator, bias and plate amplifiers | 31,127 | 2454 | `w4` |
+| every block but the plate amplifiers | 10,783 | 1768 | `w5` |
+| every block but the plate amplifiers, at tt | 9228 | 1739 | `w6` |
+
+The cold excess is gone once every block's standard nfets are 0.18 um long, and tt does not change. Lengthening the pfets (`y1`, 9858) or the lvt nfets (`y2`, 9072) at tt saved nothing, so only the standard nfets were changed. Every standard nfet of 0.15 um is now 0.18 um long, 117 devices in all, with its width raised by 1.2 so that W/L and the on-resistance stay. The plate amplifier's one such nfet, the INIT inverter, was changed in its layout too. Where a bench models these gates as a load, its capacitance rose by 1.44 (the phase driver bench's sense and bias loads).
+
+Whole runs with the change, each with `signoff sim ... --samples 0 -j 1` and eight runs sharing the machine, so that the CPU times compare with each other and not with the table below:
+
+| Bench | tt | ss_hot | ss_cold | ff_cold | Runs |
+|---|---|---|---|---|---|
+| channel, CPU-s | 899 | 867 | 971 | 1028 | /work/runs/m1_ch_CORNER |
+| startup, CPU-s | | | | 481 | /work/runs/m1_su_ff_cold |
+
+ff_cold now costs 1.14 times tt, where it cost 2.7 to 2.9 times (clean-clone run of commit 7c4a00a, README). The channel figures moved as follows against that run. At ff_cold the gain is 600.6 instead of 595.2 and gain_a and gain_b are 300.3 and 300.4 instead of 297.5 and 297.6, and the worst closed-loop ripple window is 8.7 uV instead of 55.6 uV. Both old ff_cold figures had come from runs whose time points were cut below a picosecond three or four times at most edges. At tt the gain is 599.66 instead of 599.75. The closed-loop ripple is 3.0 uV at tt and 28.4 uV at ss_hot instead of 1.7 and 16.3 uV, so 60.6 dB and 38.8 dB instead of 65.6 and 44.0 dB against at least 26 dB. The larger gates of the spin matrices' switches inject 1.44 times the charge at each spin edge. The phase driver bench gives one P2 pulse per spin period at every corner, the shortest 1.18 us, and a bias stretch of 40.0 ns at tt, 55.3 ns at ss_hot and ss_cold and 28.2 ns at ff_cold (/work/runs/m2_pd_CORNER).
+
+## Phase sources without breakpoints
+
+Each edge of the bench's pulse sources sets two breakpoints, and after each ngspice restarts at a tenth of the step before it. As a measurement of the bench, not a change to it, the nine pulse sources of the tt slice above were replaced by behavioural sources of the same timing whose 2 ns edges are raised cosines, which set no breakpoints (`sm`). Accepted points fell from 1718 to 927, but Newton iterations rose from 9295 to 9802, 10.6 for each accepted point instead of 5.4, and the transient took 36.5 CPU-s instead of 38.5. The step is held by the switching inside the channel, not by the breakpoints. Stepping one clock of the tt slice point by point (`st`, 20 to 22.5 us) found no Newton attempt of 100 iterations and about 85 points in the 6 ns after the falling clock edge, 10 to 100 ps apart, while the clock logic, the transfer and sampling gates and the charge they move settle. The bench sources were left as they are.
+
 ## Measuring CPU time on this machine
 
 The CPU time of one run depends strongly on what else runs on the machine. The unchanged tt channel deck took 595 CPU-s at a load average near 5 (`base_channel_tt`) and 307 CPU-s half an hour later (`full/base2_tt`), with identical figures. A setting is therefore compared against a baseline run at the same time, or by its iteration and time-point counts on a slice.
