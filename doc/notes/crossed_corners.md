@@ -52,6 +52,21 @@ The plate amplifier's common-mode control was rebuilt (plate_amp.md, Design fail
 
 The loop gain at fast and hot with the low supply rose from 23.5 to 25.1 to 27.5 to 28.8, still below the 30 of the gain budget, and the common-mode margin at ff_hot rose from 46.5 to 52.6 degrees.
 
+## After the 0.18 um nfets and the current-timed bias stretch
+
+Every standard nfet of 0.15 um became 0.18 um long (run_time.md), and the bias drive stretch is now timed by a copy of the reference current into a MIM capacitor instead of an RC (channel.md). The phase driver bench at the six crossings (`signoff sim bench/crossed.toml phase_driver -j 3`, run /work/runs/b4_pd_crossed, the phase driver of commit 2a6bb65) gives one P2 pulse per spin period at every crossing, the shortest 1.21 us, and these stretches:
+
+| Corner | Bias stretch (ns) |
+|---|---|
+| ss_cold_fast_rc | 29.5 |
+| ff_hot_low | 31.8 |
+| ff_hot_low_fast_rc | 25.1 |
+| ff_hot | 31.0 |
+| sf_cold | 34.5 |
+| fs_hot | 26.0 |
+
+The shortest are where the MIM capacitance is low and the supply is 1.62 V as well (ff_hot_low_fast_rc), so that the capacitance and the supply no longer cancel, and at fs_hot. They still cover the 20 ns gap between spin phases. The planned 30 to 40 ns is held at the four locked corners (32.4 to 37.3 ns). The stimulus bench at ss_cold gave a stimulus error of 0.97% with both changes (run /work/runs/b4_stim_ss_cold). The other benches were not run again at the crossings.
+
 ## Open points
 
 The plate amplifier's loop gain falls to 27.5 to 28.8 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 0.5% there. It is not a failure of a row, and it is a budget of the plan, not a limit of the specification. Three attempts are on record. The first plate amplifier gave 23.5 to 25.1. The mirrored common-mode control gave 27.5 to 28.8 (table above). Scratch variants of the block at ff, 1.62 V, 80 C with high passives then lengthened in turn the common-mode mirror (32/2), the output sinks (22/4), the PMOS cascodes (54/3) and the trim sources (120/3); the DC open-loop gain at zero output rose from 1770 to 1774, 1780, 1815 and 1796, at most 2.5% (scratch runs var_a to var_e, plate_amp gain and open-loop decks). The loss at 80 C and 1.62 V comes from the input pair's weak-inversion gm and the folding node, and another 10% needs a gain-boosted cascode, which was not built. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
