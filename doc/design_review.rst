@@ -52,8 +52,10 @@ built yet says so, and the item stands in ``signoff/pending``.
      - Bias drives made as the NOR of the other phases were all high in each 20 ns gap, so the
        plate source ran straight to VSS 400,000 times a second.
      - moderate
-     - Each bias pair is driven by its own spin phase stretched by 30 to 40 ns.
-     - The channel bench prints ``plate_min_ma``, the lowest plate current over a spin period.
+     - Each bias pair is driven by its own spin phase stretched by 30 to 40 ns, timed by a copy
+       of the reference current into a MIM capacitor.
+     - The channel bench prints ``plate_min_ma``, the lowest plate current over a spin period, and
+       the phase driver bench ``bias_stretch_min_ns`` and ``bias_stretch_max_ns``.
    * - R6
      - After a supply ramp with EN high the sequencer saw no EN edge and never issued INIT, and
        INIT after EN could end before the bias had settled.
@@ -158,7 +160,9 @@ built yet says so, and the item stands in ``signoff/pending``.
      - serious
      - Budget of 200 CPU-minutes for a whole run. The self-test runs with trapezoidal steps on a
        comparator that regenerates cleanly under them, and starts once the output has settled.
-       Parallel MIM units of the extracted amplifiers are merged.
+       Parallel MIM units of the extracted amplifiers are merged. Every standard nfet is 0.18 um
+       long, because the kit's 0.15 um nfet model made Newton fail at most logic edges at -40 C
+       on the fast corner and tripled the cost of the ff_cold runs (doc/notes/run_time.md).
      - The CPU and wall time that ``.ci/run`` prints, recorded in the README.
    * - R19
      - The stability bench rebuilt the ripple loop's switch network by hand and opened loops by

@@ -224,8 +224,8 @@ xmc6 cm_tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd
 xmc7 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA diode, copy of xm4c
 
 * output compensation, sets the dominant pole of both loops
-xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, keeps 45 degrees in autozero at slow nmos and cold
-xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, keeps 45 degrees in autozero at slow nmos and cold
+xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1 ; 1.7 pF, keeps 45 degrees in both transfer and autozero at sf_cold
+xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1 ; 1.7 pF, keeps 45 degrees in both transfer and autozero at sf_cold
 
 * wire loads
 cw_fold_n fold_n vss 5f
