@@ -5,9 +5,7 @@ norspin phase driver alone, transfer and bias drives
 vvdd vdd 0 {vdd}
 xphases clk s1 s2 s3 s4 c1 c2 sela selb 0 phases
 xdut clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
-+ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd vdd 0 phase_driver
-* the bias block's 10 uA for the bias drive stretch
-ibd vdd ibd 10u
++ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 
 * gate loads of the channel, both spinning matrices and plate amplifiers and the ripple loop
 * (the sense and bias loads grew by 1.44 when the matrices' nfets went from 0.15 to 0.18 um long

@@ -12,14 +12,14 @@ iref vdd iref 10u
 xphases clk s1 s2 s3 s4 c1 c2 sela selb 0 phases
 
 * bias, its block outputs into diode-like loads
-xbias vdd 0 en iref iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm ready iba ibb ibs ibr ibd bias
+xbias vdd 0 en iref iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm ready iba ibb ibs ibr bias
 vloada iba 0 0.6
 vloadb ibb 0 0.6
 vloads ibs 0 0.6
 vloadr ibr 0 0.6
 
 xdrive clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
-+ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd vdd 0 phase_driver
++ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 
 * stimulus off to 20 us, polarity low to 40 us, high to 60 us, then off with 1 mV of hall voltage
 vstim stim_i 0 pwl(0 0 20u 0 20.002u {vdd} 60u {vdd} 60.002u 0)

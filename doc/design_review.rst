@@ -52,8 +52,8 @@ built yet says so, and the item stands in ``signoff/pending``.
      - Bias drives made as the NOR of the other phases were all high in each 20 ns gap, so the
        plate source ran straight to VSS 400,000 times a second.
      - moderate
-     - Each bias pair is driven by its own spin phase stretched by 30 to 40 ns, timed by a copy
-       of the reference current into a MIM capacitor.
+     - Each bias pair is driven by its own spin phase stretched at its end by an RC, planned at 30
+       to 40 ns; 28 to 55 ns over the corners, listed in signoff/pending.
      - The channel bench prints ``plate_min_ma``, the lowest plate current over a spin period, and
        the phase driver bench ``bias_stretch_min_ns`` and ``bias_stretch_max_ns``.
    * - R6

@@ -1,4 +1,4 @@
-.subckt bias VDD VSS EN IREF IPLATEA IPLATEB STIMSRCA STIMSNKA STIMSRCB STIMSNKB VCM READY IBA IBB IBS IBR IBD
+.subckt bias VDD VSS EN IREF IPLATEA IPLATEB STIMSRCA STIMSNKA STIMSRCB STIMSNKB VCM READY IBA IBB IBS IBR
 
 * Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
 * by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
@@ -34,8 +34,6 @@ xibs ybs vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 
 xibsc IBS vbpc ybs VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 xibr ybr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit
 xibrc IBR vbpc ybr VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
-xibd ybd vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ one unit, for the bias drive stretch
-xibdc IBD vbpc ybd VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 
 * plate sources, 50 units for 0.5 mA
 * One 430 um finger carried 47 units' current, since the kit bins on finger width,

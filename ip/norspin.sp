@@ -1,9 +1,9 @@
 .subckt norspin VDD VSS EN IREF PA1 PA2 PA3 PA4 PB1 PB2 PB3 PB4 CLK S1 S2 S3 S4 C1 C2 SELA SELB THP THN OUTP OUTN READY INIT HOLD STIM POL STROBE CMP
 
-xbias VDD VSS EN IREF iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm READY iba ibb ibs ibr ibd bias
+xbias VDD VSS EN IREF iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm READY iba ibb ibs ibr bias
 
 xdrive CLK S1 S2 S3 S4 C1 C2 SELA SELB sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
-+ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd VDD VSS phase_driver
++ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb VDD VSS phase_driver
 
 * plate a
 xspina PA1 PA2 PA3 PA4 iplatea senpa senna stimsrca stimsnka STIM POL sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 VDD VSS spin_matrix

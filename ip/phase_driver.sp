@@ -1,4 +1,4 @@
-.subckt phase_driver CLK S1 S2 S3 S4 C1 C2 SELA SELB SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 CH1 CH1B CH2 CH2B DB DBB P1 P1B P2 P2B P1S1 P1S2 P1S3 P1S4 P1S1B P1S2B P1S3B P1S4B SA SAB SB SBB IB VDD VSS
+.subckt phase_driver CLK S1 S2 S3 S4 C1 C2 SELA SELB SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 CH1 CH1B CH2 CH2B DB DBB P1 P1B P2 P2B P1S1 P1S2 P1S3 P1S4 P1S1B P1S2B P1S3B P1S4B SA SAB SB SBB VDD VSS
 
 * Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
 * by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
@@ -40,38 +40,16 @@ xsk4na SK4 s4b VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd
 xsk4nb SK4 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
 
 * bias drives, each spin phase stretched at its end
-* When S_k falls, its timing node e_k is discharged from VDD by a copy of the 10 uA reference
-* and the inverter after it trips near mid-rail, so the stretch is C * VDD / 2 / I plus gate
-* delays. The reference current does not follow the corner. The MIM capacitance rises by 11.5%
-* where the supply is 1.62 V and falls by 11% where it is 1.98 V, so their product moves by
-* about 2%, where 100 kohm and 0.5 pF spread the stretch from 26 to 54 ns. The phase driver
-* bench gives 32.4 to 37.3 ns at the four corners, the rest of the spread being gate delay.
-* While S_k is high the precharge pfet holds e_k at VDD against the sink, so one phase at a time
-* draws the 10 uA.
-xdd IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA diode, long for mirror accuracy
-xe1s e1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink, copy of the diode
-xe2s e2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink, copy of the diode
-xe3s e3 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink, copy of the diode
-xe4s e4 IB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA sink, copy of the diode
-xe1p e1 s1b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, holds e_k near VDD against the sink
-xe2p e2 s2b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, holds e_k near VDD against the sink
-xe3p e3 s3b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, holds e_k near VDD against the sink
-xe4p e4 s4b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge, holds e_k near VDD against the sink
-* timing capacitor side in um, about 0.36 pF: 32.8 ns of stretch at tt
-.param ce_side=13.2
-xce1 e1 VSS sky130_fd_pr__cap_mim_m3_1 w={ce_side} l={ce_side} $ timing capacitor, sets the stretch
-xce2 e2 VSS sky130_fd_pr__cap_mim_m3_1 w={ce_side} l={ce_side} $ timing capacitor, sets the stretch
-xce3 e3 VSS sky130_fd_pr__cap_mim_m3_1 w={ce_side} l={ce_side} $ timing capacitor, sets the stretch
-xce4 e4 VSS sky130_fd_pr__cap_mim_m3_1 w={ce_side} l={ce_side} $ timing capacitor, sets the stretch
-xd1p d1 e1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, trips near mid-rail
-xd1n d1 e1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ inverter, trips near mid-rail
-xd2p d2 e2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, trips near mid-rail
-xd2n d2 e2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ inverter, trips near mid-rail
-xd3p d3 e3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, trips near mid-rail
-xd3n d3 e3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ inverter, trips near mid-rail
-xd4p d4 e4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, trips near mid-rail
-xd4n d4 e4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ inverter, trips near mid-rail
-* nand of the phase complement and the inverted timing node
+* 100 kohm and 0.5 pf: the delayed copy crosses mid-rail about 35 ns late
+xr1 s1b d1 VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm
+xr2 s2b d2 VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm
+xr3 s3b d3 VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm
+xr4 s4b d4 VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm
+xc1 d1 VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xc2 d2 VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xc3 d3 VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+xc4 d4 VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.5 pf
+* nand of the phase complement and its delayed copy
 xbk1pa BK1 s1b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.4 pf of bias gates
 xbk1pb BK1 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 0.4 pf of bias gates
 xbk1na BK1 s1b bk1m VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ drives 0.4 pf of bias gates

@@ -15,8 +15,7 @@ vba iba 0 0.6
 vbb ibb 0 0.6
 vbs ibs 0 0.6
 vbr ibr 0 0.6
-vbd ibd 0 0.7
-x1 vdd 0 en iref ipa ipb stsrca stsnka stsrcb stsnkb vcm ready iba ibb ibs ibr ibd bias
+x1 vdd 0 en iref ipa ipb stsrca stsnka stsrcb stsnkb vcm ready iba ibb ibs ibr bias
 .control
 set num_threads=1
 tran 10n 10u

@@ -10,13 +10,13 @@ ven en_i 0 pwl(0 0 2n {vdd})
 ren en_i en 1k
 iref vdd iref 10u
 xph clk s1 s2 s3 s4 c1 c2 sela selb 0 phases
-xbias vdd 0 en iref ipa ipb stsrca stsnka stsrcb stsnkb vcm ready iba ibb ibs ibr ibd bias
+xbias vdd 0 en iref ipa ipb stsrca stsnka stsrcb stsnkb vcm ready iba ibb ibs ibr bias
 rbia iba 0 60k
 rbib ibb 0 60k
 rbis ibs 0 60k
 rbir ibr 0 60k
 rplb ipb 0 1k
-xpd clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd vdd 0 phase_driver
+xpd clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 vstim stim 0 pwl(0 0 20u 0 20.01u {vdd})
 vpol pol 0 pwl(0 0 30u 0 30.01u {vdd})
 vh h 0 0

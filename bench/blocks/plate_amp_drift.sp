@@ -17,14 +17,14 @@ ven en_i 0 pwl(0 0 2n {vdd})
 ren en_i en 1k
 iref vdd iref 10u
 xphases clk s1 s2 s3 s4 c1 c2 sela selb 0 phases
-xbias vdd 0 en iref iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm ready iba ibb ibs ibr ibd bias
+xbias vdd 0 en iref iplatea iplateb stimsrca stimsnka stimsrcb stimsnkb vcm ready iba ibb ibs ibr bias
 rbiasb ibb 0 60k
 rbiass ibs 0 60k
 rbiasr ibr 0 60k
 rplateb iplateb 0 1k
 xsinkb stimsnkb 0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrive clk s1 s2 s3 s4 c1 c2 sela selb skd1 skd2 skd3 skd4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
-+ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd vdd 0 phase_driver
++ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 
 * sense drives, with the sense gate load on the phase driver outputs
 vlate1 skl1 0 pulse(0 {vdd} 109n 2n 2n 2398n 10000n)

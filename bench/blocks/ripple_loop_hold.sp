@@ -21,9 +21,7 @@ ib vdd ib 10u
 xph clk s1 s2 s3 s4 c1 c2 sela_bench selb 0 phases
 bsela sela 0 v=v(sela_bench)*(1-{holda}*u(time-60u))
 xpd clk s1 s2 s3 s4 c1 c2 sela selb sk1 sk2 sk3 sk4 bk1 bk2 bk3 bk4 ch1 ch1b ch2 ch2b db dbb
-+ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb ibd vdd 0 phase_driver
-* the bias block's 10 uA for the bias drive stretch
-ibd vdd ibd 10u
++ p1 p1b p2 p2b p1s1 p1s2 p1s3 p1s4 p1s1b p1s2b p1s3b p1s4b sa sab sb sbb vdd 0 phase_driver
 cbk1 bk1 0 0.37p
 cbk2 bk2 0 0.37p
 cbk3 bk3 0 0.37p

@@ -52,24 +52,13 @@ The plate amplifier's common-mode control was rebuilt (plate_amp.md, Design fail
 
 The loop gain at fast and hot with the low supply rose from 23.5 to 25.1 to 27.5 to 28.8, still below the 30 of the gain budget, and the common-mode margin at ff_hot rose from 46.5 to 52.6 degrees.
 
-## After the 0.18 um nfets and the current-timed bias stretch
+## A current-timed bias stretch, tried and reverted
 
-Every standard nfet of 0.15 um became 0.18 um long (run_time.md), and the bias drive stretch is now timed by a copy of the reference current into a MIM capacitor instead of an RC (channel.md). The phase driver bench at the six crossings (`signoff sim bench/crossed.toml phase_driver -j 3`, run /work/runs/b4_pd_crossed, commit 36587ed) gives one P2 pulse per spin period at every crossing, the shortest 1.21 us, and these stretches:
-
-| Corner | Bias stretch (ns) |
-|---|---|
-| ss_cold_fast_rc | 29.5 |
-| ff_hot_low | 31.8 |
-| ff_hot_low_fast_rc | 25.1 |
-| ff_hot | 31.0 |
-| sf_cold | 34.5 |
-| fs_hot | 26.0 |
-
-The shortest are where the MIM capacitance is low and the supply is 1.62 V as well (ff_hot_low_fast_rc), so that the capacitance and the supply no longer cancel, and at fs_hot. They still cover the 20 ns gap between spin phases. The planned 30 to 40 ns is held at the four locked corners (32.4 to 37.3 ns). The stimulus bench at ss_cold gave a stimulus error of 0.97% with both changes (run /work/runs/b4_stim_ss_cold). The other benches were not run again at the crossings.
+The bias drive stretch was once timed by a copy of the reference current into a MIM capacitor instead of the RC (channel.md). The phase driver bench at the six crossings with that circuit (`signoff sim bench/crossed.toml phase_driver -j 3`, run /work/runs/b4_pd_crossed, commit 36587ed) gave one P2 pulse per spin period at every crossing, the shortest 1.21 us, and stretches of 29.5 ns at ss_cold_fast_rc, 31.8 ns at ff_hot_low, 25.1 ns at ff_hot_low_fast_rc, 31.0 ns at ff_hot, 34.5 ns at sf_cold and 26.0 ns at fs_hot. The circuit was reverted because of the ripple it left at ff_cold (channel.md), so the RC's figures of the table above stand for the shipped block.
 
 ## Integrator margin after the 17 pF hold capacitors
 
-The stability bench at the six crossings was run again after the hold capacitors went from 12 to 17 pF and the nfets to 0.18 um (`signoff sim bench/crossed.toml stability -j 3`, run /work/runs/m4_crossed_stability, commit 36587ed). The transfer loop, whose feedback is the hold pair, had 44.6 degrees at sf_cold, below the 45 that every loop keeps, and 52.5 degrees at ss_cold_fast_rc. Every other margin held, the plate amplifier's loop gain was 27.5 at ff_hot_low_fast_rc and 28.8 at ff_hot_low as before, the comparator made no wrong decision and the noise estimate stayed within 4.7 to 7.2 nV/rtHz (runs /work/runs/m4_crossed_BENCH). The integrator's output capacitors trade the two loops: 1.8 pF gave 45.6 degrees in transfer and 47.3 in autozero with no pair sampling at sf_cold, and 1.6 pF 46.8 and 45.0 (runs /work/runs/c_30.0 and c_28.3). They are now 1.7 pF: 46.2 degrees in transfer and 46.1 in autozero at sf_cold, 54.3 and 51.7 at ss_cold_fast_rc, and at least 65.9 degrees at the four locked corners (runs /work/runs/c3_CORNER, `signoff sim ... stability --corner CORNER --samples 0`).
+The stability bench at the six crossings was run again after the hold capacitors went from 12 to 17 pF and the nfets to 0.18 um (`signoff sim bench/crossed.toml stability -j 3`, run /work/runs/m4_crossed_stability, commit 36587ed, whose current-timed stretch was later reverted). The transfer loop, whose feedback is the hold pair, had 44.6 degrees at sf_cold, below the 45 that every loop keeps, and 52.5 degrees at ss_cold_fast_rc. Every other margin held, the plate amplifier's loop gain was 27.5 at ff_hot_low_fast_rc and 28.8 at ff_hot_low as before, the comparator made no wrong decision and the noise estimate stayed within 4.7 to 7.2 nV/rtHz (runs /work/runs/m4_crossed_BENCH). The integrator's output capacitors trade the two loops: 1.8 pF gave 45.6 degrees in transfer and 47.3 in autozero with no pair sampling at sf_cold, and 1.6 pF 46.8 and 45.0 (runs /work/runs/c_30.0 and c_28.3). They are now 1.7 pF: 46.2 degrees in transfer and 46.1 in autozero at sf_cold, 54.3 and 51.7 at ss_cold_fast_rc, and at least 65.9 degrees at the four locked corners (runs /work/runs/c3_CORNER, `signoff sim ... stability --corner CORNER --samples 0`, commit 49eaf38; the phase driver does not enter these loops).
 
 ## Open points
 

@@ -67,7 +67,7 @@ The figure is the held drift, times the output ripple per volt of correction (k,
 | tt | tt1 | 1.03 | 2.96 | 1.08 | 2.8 | 10 |
 | ss_cold | sc4 | 1.89 | 2.71 | 1.02 | 5.0 | 10 |
 
-The loop removed 102% to 112% of the ripple in each serve at tt and ss_cold in the channel, more than the 40% to 90% that the plan allows and the 60% that the block bench with its stand-ins gives. The amplifier's correction gain in the channel is higher than the stand-in's 51/40. With the mirrored common-mode control of the plate amplifier the served amplifier's 200 kHz ripple still changed sign at every serve, at -0.13 times its level before (113%, channel at tt, commit 909a4ae, run /work/runs/n3_channel_tt8). The removal follows the ratio of the four sampling capacitors to the hold capacitors, which are the integration capacitors in transfer, so the hold capacitors were enlarged. With 20.6 pF the ratio was +0.34 at tt (66%), and the start-up bench then left 11.7 mV of ripple 40 us after INIT against 1.3 mV (scratch runs n5_ch20). With 17 pF, the value now in the block, the ratio is +0.20 at tt, +0.28 at ss_cold and +0.20 at ss_hot, a removal of 72% to 80%, and the ripple left 40 us after INIT is 4.0 mV at tt (channel and start-up benches, runs /work/runs/n6_ch_CORNER and /work/runs/n6_startup). The ratios are the complex 200 kHz amplitudes of the served amplifier's output in the 10 us windows before and after each of its first three serves after HOLD is released. Without mismatch the worst closed-loop window went from 3.6 uV in the clean-clone run of commit 6c3e386 to 1.7 uV at tt, but rose from 5.5 to 9.4 uV at ss_cold and from 7.7 to 16.3 uV at ss_hot, where the slower loop leaves a larger lag behind the amplifiers' offset drift at 80 C. At ff_cold the ratio of the first serves is +0.22 to +0.26 (74% to 78%), and the worst window is 49.5 and 55.6 uV, against 6.9 and 6.0 uV in the clean-clone run of commit 6c3e386 (run /work/runs/n6_ch_ff_cold). There the served amplifier's ripple falls only slowly from about 100 uV at 150 us, the loop following an amplifier offset that still moves. The plate amplifier's gain bench, run on to 300 us at ff_cold with the hold nodes fixed, shows the mean OTA output moving by -2 uV/us at the default tolerance with the new cell and by under 0.5 uV/us with the earlier one, and by no more than its clock-to-clock scatter of 0.3 mV over 270 us at reltol 1e-5 (scratch decks long_new, long_old and long_new_rt). This is the loss of charge on the floating input nodes that the simulator's tolerance sets, described in plate_amp.md, and not a drift of the circuit. The ripple rows read 38.8 and 37.8 dB there without mismatch.
+The loop removed 102% to 112% of the ripple in each serve at tt and ss_cold in the channel, more than the 40% to 90% that the plan allows and the 60% that the block bench with its stand-ins gives. The amplifier's correction gain in the channel is higher than the stand-in's 51/40. With the mirrored common-mode control of the plate amplifier the served amplifier's 200 kHz ripple still changed sign at every serve, at -0.13 times its level before (113%, channel at tt, commit 909a4ae, run /work/runs/n3_channel_tt8). The removal follows the ratio of the four sampling capacitors to the hold capacitors, which are the integration capacitors in transfer, so the hold capacitors were enlarged. With 20.6 pF the ratio was +0.34 at tt (66%), and the start-up bench then left 11.7 mV of ripple 40 us after INIT against 1.3 mV (scratch runs n5_ch20). With 17 pF, the value now in the block, the ratio is +0.20 at tt, +0.28 at ss_cold and +0.20 at ss_hot, a removal of 72% to 80%, and the ripple left 40 us after INIT is 4.0 mV at tt (channel and start-up benches, runs /work/runs/n6_ch_CORNER and /work/runs/n6_startup). The ratios are the complex 200 kHz amplitudes of the served amplifier's output in the 10 us windows before and after each of its first three serves after HOLD is released. Without mismatch the worst closed-loop window went from 3.6 uV in the clean-clone run of commit 6c3e386 to 1.7 uV at tt, but rose from 5.5 to 9.4 uV at ss_cold and from 7.7 to 16.3 uV at ss_hot, where the slower loop leaves a larger lag behind the amplifiers' offset drift at 80 C. At ff_cold the ratio of the first serves is +0.22 to +0.26 (74% to 78%), and the worst window is 49.5 and 55.6 uV, against 6.9 and 6.0 uV in the clean-clone run of commit 6c3e386 (run /work/runs/n6_ch_ff_cold). There the served amplifier's ripple falls only slowly from about 100 uV at 150 us, the loop following an amplifier offset that still moves. The plate amplifier's gain bench, run on to 300 us at ff_cold with the hold nodes fixed, shows the mean OTA output moving by -2 uV/us at the default tolerance with the new cell and by under 0.5 uV/us with the earlier one, and by no more than its clock-to-clock scatter of 0.3 mV over 270 us at reltol 1e-5 (scratch decks long_new, long_old and long_new_rt). This is the loss of charge on the floating input nodes that the simulator's tolerance sets, described in plate_amp.md, and not a drift of the circuit. The ripple rows read 38.8 and 37.8 dB there without mismatch. Once the standard nfets were 0.18 um long, so that Newton no longer failed at most edges at -40 C (run_time.md), the same channel at ff_cold gave 8.7 and 7.8 uV in the worst window and 53.6 and 54.6 dB (`signoff sim signoff/norspin.toml channel --corner ff_cold --samples 0`, commit b049f4a, run /work/runs/m1_ch_ff_cold). The slow movement at ff_cold therefore came with the failed Newton attempts and their sub-picosecond steps. A current-timed bias stretch fed from the bias block brought a floor of 35 to 65 uV back at ff_cold, which followed its connection to the shared bias rails, and was reverted (channel.md).
 
 ## 1 ms record
 
