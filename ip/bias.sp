@@ -1,9 +1,10 @@
 .subckt bias VDD VSS EN IREF IPLATEA IPLATEB STIMSRCA STIMSNKA STIMSRCB STIMSNKB VCM READY IBA IBB IBS IBR
 
-* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
-* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
-* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
-* tripled the channel's simulation time there (doc/notes/run_time.md).
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised by
+* the same 1.2 so that W/L stays. At tt the on-resistance moves by under 5%; at ss_hot it rises by
+* up to 10%, and by 70% where the gate has little overdrive (spin_matrix.sp). The kit's 0.15 um
+* nfet model makes Newton fail three or four times at most logic edges at -40 C on the fast
+* corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
 
 * enable
 xenbp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic inverter

@@ -1,34 +1,36 @@
 .subckt spin_matrix P1 P2 P3 P4 IPLATE SENP SENN STIMSRC STIMSNK STIM POL SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 VDD VSS
 
-* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised
-* by the same 1.2 so that W/L and the on-resistance stay. The kit's 0.15 um nfet model makes
-* Newton fail three or four times at most logic edges at -40 C on the fast corner, which
-* tripled the channel's simulation time there (doc/notes/run_time.md).
+* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised by
+* the same 1.2 so that W/L stays. At tt the on-resistance moves by under 5%; at ss_hot it rises by
+* up to 10%, and by 70% where the gate has little overdrive (the bias-in switches below). The
+* kit's 0.15 um nfet model makes Newton fail three or four times at most logic edges at -40 C on
+* the fast corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
 
 * bias in, plate terminals sit at 0.1 to 0.8 V so nfets pass the top too
-* 72/0.18: about 40 ohm at ss_hot with 0.75 V on the source
-xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
-xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
-xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
-xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 40 ohm at ss_hot
+* 72/0.18: 48 ohm at tt, and 300 ohm at ss_hot with 0.75 V on the source, where the gate has
+* little overdrive (60/0.15 had 42 and 180 ohm); the plate source keeps its headroom
+xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
+xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
+xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
+xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
 
 * bias out to vss
-* 48/0.18: about 10 ohm with full gate drive, 5 mV at 0.5 mA
-xbiasout1 P3 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout2 P4 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
-xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 10 ohm, 5 mV at 0.5 mA
+* 48/0.18: 18 ohm at tt and 28 ohm at ss_hot with full gate drive, 9 mV at 0.5 mA at tt
+xbiasout1 P3 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 18 ohm at tt, 9 mV at 0.5 mA
+xbiasout2 P4 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 18 ohm at tt, 9 mV at 0.5 mA
+xbiasout3 P1 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 18 ohm at tt, 9 mV at 0.5 mA
+xbiasout4 P2 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 18 ohm at tt, 9 mV at 0.5 mA
 
 * sense pair, swapped in s2 and s4
-* 12/0.18: under 100 ohm
-xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensep4 SENP SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensen1 SENN SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensen2 SENN SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensen3 SENN SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
-xsensen4 SENN SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ under 100 ohm
+* 12/0.18: 111 ohm at tt and 200 ohm at ss_hot with 0.4 V on the source (10/0.15 had 107 and 182)
+xsensep1 SENP SK1 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensep2 SENP SK2 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensep3 SENP SK3 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensep4 SENP SK4 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensen1 SENN SK1 P4 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensen2 SENN SK2 P3 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensen3 SENN SK3 P2 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
+xsensen4 SENN SK4 P1 VSS sky130_fd_pr__nfet_01v8 w=12 l=0.18 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 111 ohm at tt
 
 * stimulus enable
 * 1.2/0.18 everywhere below: half a microamp flows

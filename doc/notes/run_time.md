@@ -28,7 +28,7 @@ The same held for the whole channel. On a 30 us ff_cold slice of the channel dec
 | every block but the plate amplifiers | 10,783 | 1768 | `w5` |
 | every block but the plate amplifiers, at tt | 9228 | 1739 | `w6` |
 
-The cold excess is gone once every block's standard nfets are 0.18 um long, and tt does not change. Lengthening the pfets (`y1`, 9858) or the lvt nfets (`y2`, 9072) at tt saved nothing, so only the standard nfets were changed. Every standard nfet of 0.15 um is now 0.18 um long, 117 devices in all, with its width raised by 1.2 so that W/L and the on-resistance stay. The plate amplifier's one such nfet, the INIT inverter, was changed in its layout too. Where a bench models these gates as a load, its capacitance rose by 1.44 (the phase driver bench's sense and bias loads).
+The cold excess is gone once every block's standard nfets are 0.18 um long, and tt does not change. Lengthening the pfets (`y1`, 9858) or the lvt nfets (`y2`, 9072) at tt saved nothing, so only the standard nfets were changed. Every standard nfet of 0.15 um is now 0.18 um long, 117 devices in all, with its width raised by 1.2 so that W/L stays. The on-resistance then moves by under 5% at tt and rises by up to 10% at ss_hot, and by 70% for the spin matrices' bias-in switches at ss_hot, whose gate has little overdrive (42 and 180 Ohm before, 48 and 300 Ohm after, at tt and ss_hot, scratch operating points in /work/runs/s1/cold/ron.sp; the plate current still meets its row). The plate amplifier's one such nfet, the INIT inverter, was changed in its layout too. Where a bench models these gates as a load, its capacitance rose by 1.44 (the phase driver bench's sense and bias loads).
 
 Whole runs with the change, each with `signoff sim ... --samples 0 -j 1` and eight runs sharing the machine, so that the CPU times compare with each other and not with the table below:
 
