@@ -42,6 +42,16 @@ btemperature temperature 0 v=temper
 xdut vdd 0 en iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 clk s1 s2 s3 s4 c1 c2 sela selb thp thn outp outn
 + ready init hold stim pol strobe cmp norspin
 coutp outp 0 2p
+
+* The amplifier inputs are coupled by capacitors only, and the DC solution alone cannot place them:
+* gmin and source stepping failed at tt and ff_cold, and the transient fallback left the inputs at
+* 0.70 V or the baseband gain at 1e-10. INIT holds them at VCM before every run, so each gets
+* 1 GOhm to VCM here, noiseless, and gmin stepping then finds them at VCM. At 200 kHz that is
+* thousands of times the impedance of the input capacitors.
+rdcxpa xdut.xampa.xp xdut.vcm 1e9 noisy=0
+rdcxna xdut.xampa.xn xdut.vcm 1e9 noisy=0
+rdcxpb xdut.xampb.xp xdut.vcm 1e9 noisy=0
+rdcxnb xdut.xampb.xn xdut.vcm 1e9 noisy=0
 coutn outn 0 2p
 
 .control

@@ -70,7 +70,7 @@ A rising TEST freezes both corrections (HOLD) at the next falling CLK edge and r
 plate's bias current to the two plate terminals of its active sense pair, on the plate side of the sense
 switches and with the sign of a Hall signal. The stimulus is 0.26 mV at -40 C, 0.49 mV at 27 C and 0.67 mV
 at 80 C across the plate. The stimulus bench measured 0.263 mV at ss_cold, 0.502 mV at tt, 0.684 mV at
-ss_hot and 0.268 mV at ff_cold (stimulus bench, commit 82cf5d5). After eight spin periods the
+ss_hot and 0.268 mV at ff_cold (stimulus bench, clean-clone run of commit de02efd). After eight spin periods the
 comparator is strobed against THP-THN, the polarity is reversed, and after eight more spin periods it is
 strobed against the swapped threshold. PASS is set when both strobes pass and cleared when TEST falls.
 PASS is valid about 174 us after TEST rises. A request made less than 64 clocks (160 us) after INIT ends is held until then.
@@ -84,12 +84,13 @@ Characteristics
 ---------------
 
 The figures at the four sign-off corners are in the results table of the README, with the run that
-made them: the clean-clone run of commit 7c4a00a, with the plate amplifiers simulated from their
-extraction. Without mismatch the channel gain is 595.2 to 603.7 at the four corners, the residual offset
-is below 0.1 uV, and the ripple loop leaves 1.7 uV of 200 kHz ripple at either amplifier in the worst
-10 us window at tt, 9.5 uV at ss_cold, 16.3 uV at ss_hot and 55.6 uV at ff_cold. Over the mismatch
-samples the channel gain stays within 593.2 to 603.7, the two paths agree to 0.42% over the eight tt
-samples, the residual offset stays below 6 uV, and the ripple is at least 33 dB below its loop-open
-level. With full-scale field present at enable, the plate amplifiers' output common mode settles within
-10 mV in 2.5 us after EN and 12.5 us to 17.5 us after a supply ramp. The supply current is 2.09 mA at
-tt, including both plates' 1 mA.
+made them: the clean-clone run of commit de02efd, with the plate amplifiers simulated from their
+extraction. Without mismatch the channel gain is 598.7 to 603.7 at the four corners, the residual offset
+is below 0.15 uV, and the ripple loop leaves 2.4 and 4.4 uV of 200 kHz ripple at amplifiers A and B in
+the worst 10 us window at tt, 8.9 uV at ss_cold, 15.0 and 20.0 uV at ss_hot and 8.1 and 17.2 uV at
+ff_cold. Over the mismatch samples the channel gain stays within 595.7 to 603.8, the two paths agree to
+0.43% over the eight tt samples, the residual offset stays below 6 uV, and the ripple is at least 37 dB
+below its loop-open level in the samples that the ripple rows judge (one further tt sample reads 25.2 dB
+at amplifier B). With full-scale field present at enable, the plate amplifiers' output common mode
+settles within 10 mV in 2.5 us after EN and 12.5 us to 17.5 us after a supply ramp. The supply current
+is 2.09 mA at tt, including both plates' 1 mA.

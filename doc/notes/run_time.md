@@ -97,3 +97,12 @@ The runs below use today's settings at commit d35b725, with other work sharing t
 | selftest | ff_cold | 2972 s | 600 s | `st_ff_cold` |
 
 Both self-tests passed the healthy test and failed the one with the stimulus held low. The tt channel meets its budget of 6 CPU-minutes only on a lightly loaded machine, and the tt self-test misses its budget of 10 by 40%. The cold corners cannot meet theirs while the phase driver makes Newton fail at every edge. Removing those failures would bring ff_cold close to the cost at ff and 27 C, less than half of today's. That needs a change to the phase driver's internal nodes, such as the real wiring and junction load of its first stages, and it has to be checked against the phase driver's own figures. Scaled by the iteration counts of the 3 us slices (1977 against 4657), the ff_cold self-test would then still take about 1250 CPU-s against 600, and the tt self-test already takes 837, so the self-test budget also needs fewer devices or fewer time points per clock.
+
+## Budgets after the 0.18 um nfets
+
+The clean-clone `.ci/run` of commit de02efd, with the 0.18 um nfets and the integrator's 1.7 pF, took 2912 s of wall time on 8 cores and 21,025 s of user and 82 s of system time, about 352 CPU-minutes (README, Run time). With eight runs sharing the machine each channel run took 690 to 781 s of wall time at tt, 703 to 741 s at ss_hot, 773 to 801 s at ss_cold and 862 to 929 s at ff_cold, and the self-tests 1136 to 1377 s. The ff_cold runs now cost 1.2 times the tt runs, against 2.7 times in the run of commit 7c4a00a. The channel runs hold 65% of the whole.
+
+A run's CPU time grows when other runs share the machine. The tt channel deck of commit d3d8e7c took 475 CPU-s alone (`full_tt`, /work/runs/s1) and 899 CPU-s with seven other runs (`m1_ch_tt`). Eight copies of a 30 us slice at once took 48 to 62 CPU-s each against 41 to 50 CPU-s with one or two, so the growth varies with what else the host runs. On a 2-core machine the runs of `.ci/run` would cost close to their single-run times, but their sum would still be above 200 CPU-minutes: the 18 channel runs alone come to about 150 CPU-minutes at 475 to 570 CPU-s each, and the four self-tests to about 60.
+
+What remains is the work of each run: about 57 time points per microsecond and 5 Newton iterations per point over 494 MOSFETs, set by the switching at the 6.5 phase edges of each clock (sections above). The channel bench's 360 us and the self-test's 566 us are the plan's, and the sample counts are locked. The three attempts on the channel run are the settings study, the phase sources without breakpoints and the 0.18 um nfets; the rows channel_cpu, selftest_cpu and ci_time stay in signoff/pending with these figures.
+
