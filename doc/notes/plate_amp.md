@@ -55,7 +55,7 @@ The differential phase margin exceeds 90 degrees, because the 1 kOhm source resi
 
 **Trim faster than the fast loop.** The first version of the mirrored control took the trim's shares at the same 8 um width as the sense units. Its trim integrated about 3 uA against 4 pF, and the common mode oscillated between 0.7 V and 1.6 V from the first microseconds in the gain bench at tt (scratch run v_r1). The shares are now 1 um devices at the same density, with about 0.5 uA each, and the trim is slower again. With a pull-up taken from VBP instead of from the sense side, the outputs settled 80 mV to 100 mV below VCM, because the tail sits near the edge of saturation and its current no longer matched the pull-up (scratch runs v1 and v3_A). Taking both shares from the same comparison removed that.
 
-**Second operating point in the AC benches.** The input nodes have no DC path but the pseudo-resistors once INIT has let them go. At ff_cold the operating point of the loop-gain deck could settle them at 0.58 V with the outputs at 1.67 V, the reference side off and TRIM at the supply. pm_plate_amp_cm then read 0 degrees (`signoff sim signoff/norspin.toml stability --corner ff_cold`, run /work/runs/n1_stab_ff_cold). In operation INIT leaves the input nodes at VCM and Cin and Cf hold them there, and in that state the input pair draws 130 uA against 101 uA of fixed folding current, so the outputs are pulled back down. The stability and loop-gain decks now start the input nodes at VCM with a nodeset, and the ff_cold margin reads 54.6 degrees (run /work/runs/n2_stab_ff_cold). The noise deck, which holds the whole channel, has none, because there a nodeset did not hold. ngspice's gmin and source stepping fail at tt and ff_cold, and its transient fallback settles the input nodes at about 0.71 V, with or without the nodeset (clean-clone run of commit 7c4a00a, and scratch copies of the deck at tt with the nodeset removed and with the operating point printed). The noise estimate there, 6.05 nV/rtHz at tt, agrees with the 6.0 of the earlier cell, but its operating point is not the one INIT leaves.
+**Second operating point in the AC benches.** The input nodes have no DC path but the pseudo-resistors once INIT has let them go. At ff_cold the operating point of the loop-gain deck could settle them at 0.58 V with the outputs at 1.67 V, the reference side off and TRIM at the supply. pm_plate_amp_cm then read 0 degrees (`signoff sim signoff/norspin.toml stability --corner ff_cold`, run /work/runs/n1_stab_ff_cold). In operation INIT leaves the input nodes at VCM and Cin and Cf hold them there, and in that state the input pair draws 130 uA against 101 uA of fixed folding current, so the outputs are pulled back down. The stability and loop-gain decks now start the input nodes at VCM with a nodeset, and the ff_cold margin reads 54.6 degrees (run /work/runs/n2_stab_ff_cold). The noise deck, which holds the whole channel, has none, because there a nodeset did not hold. ngspice's gmin and source stepping fail at tt and ff_cold, and its transient fallback settles the input nodes at about 0.71 V, with or without the nodeset (clean-clone run of commit 7c4a00a, and scratch copies of the deck at tt with the nodeset removed and with the operating point printed). The noise estimate there, 6.05 nV/rtHz at tt, agrees with the 6.0 of the earlier cell, but its operating point is not the one INIT leaves. In the clean-clone run of commit de02efd the fallback at tt settled a state with a baseband gain of 1e-10, and the stretch row read 1.6e13 nV/rtHz. The noise deck now gives each input node 1 GOhm to VCM, noiseless, a path that the pseudo-resistors lack at DC. With 1 TOhm the fallback still settled the inputs at 0.70 V, and a nodeset beside it changed nothing; with 1 GOhm gmin stepping converges at tt, ss_hot and ss_cold with the inputs at VCM, and the estimate is 5.95, 7.16 and 4.84 nV/rtHz (runs /work/runs/m9_noise_CORNER). At ff_cold the fallback is still needed and leaves the inputs at 0.66 V against VCM at 0.99 V, with 4.86 nV/rtHz; 100 MOhm left them at 0.67 V (scratch copies of the deck in /work/runs/s3).
 
 The first operating point (scratch op deck, tt and ss_cold) put the input nodes at 0.64 V and 0.60 V instead of VCM, the tail in triode and the outputs at 1.2 V and 1.5 V. The NMOS input clamps tied the input nodes to VSS through their drain junctions, and the simulator's junction conductance against pseudo-resistors of about 2e12 Ohm set the DC level. The input clamps are now PMOS with their well on VCM, so no junction of an input node sees a rail, and INIT gets its own inverter.
 
