@@ -102,7 +102,7 @@ Both self-tests passed the healthy test and failed the one with the stimulus hel
 
 The clean-clone `.ci/run` of commit de02efd, with the 0.18 um nfets and the integrator's 1.7 pF, took 2912 s of wall time on 8 cores and 21,025 s of user and 82 s of system time, about 352 CPU-minutes (README, Run time). With eight runs sharing the machine each channel run took 690 to 781 s of wall time at tt, 703 to 741 s at ss_hot, 773 to 801 s at ss_cold and 862 to 929 s at ff_cold, and the self-tests 1136 to 1377 s. The ff_cold runs now cost 1.2 times the tt runs, against 2.7 times in the run of commit 7c4a00a. The channel runs hold 65% of the whole.
 
-A run's CPU time grows when other runs share the machine. The tt channel deck of commit d3d8e7c took 475 CPU-s alone (`full_tt`, /work/runs/s1) and 899 CPU-s with seven other runs (`m1_ch_tt`). Eight copies of a 30 us slice at once took 48 to 62 CPU-s each against 41 to 50 CPU-s with one or two, so the growth varies with what else the host runs. On a 2-core machine the runs of `.ci/run` would cost close to their single-run times, but their sum would still be above 200 CPU-minutes: the 18 channel runs alone come to about 150 CPU-minutes at 475 to 570 CPU-s each, and the four self-tests to about 60.
+A run's CPU time grows when other runs share the machine. The tt channel deck of commit d3d8e7c took 475 CPU-s alone (`full_tt`, /work/runs/s1) and 899 CPU-s with seven other runs (`m1_ch_tt`). The tt channel deck of commit de02efd, run again after that CI with up to seven other runs joining it after its first four minutes, took 816 CPU-s and gave the CI's figures to every printed digit (/work/runs/m8_ch_tt_idle); an idle-core time of the final circuit was not measured. Eight copies of a 30 us slice at once took 48 to 62 CPU-s each against 41 to 50 CPU-s with one or two, so the growth varies with what else the host runs. On a 2-core machine the runs of `.ci/run` would cost close to their single-run times, but their sum would still be above 200 CPU-minutes: the 18 channel runs alone come to about 150 CPU-minutes at 475 to 570 CPU-s each, and the four self-tests to about 60.
 
 What remains is the work of each run: about 57 time points per microsecond and 5 Newton iterations per point over 494 MOSFETs, set by the switching at the 6.5 phase edges of each clock (sections above). The channel bench's 360 us and the self-test's 566 us are the plan's, and the sample counts are locked. The three attempts on the channel run are the settings study, the phase sources without breakpoints and the 0.18 um nfets; the rows channel_cpu, selftest_cpu and ci_time stay in signoff/pending with these figures.
 
