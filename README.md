@@ -97,8 +97,8 @@ CPU-minutes). On a 2-core machine it would not fit CI's 120 minutes. It ended in
 norspin, with every built row met and only the rows of the model, the sequencer's bench and its flow
 open, and in SIGNOFF PASS for the plate amplifier. The table gives the wall time of each run in that CI
 run, from its log files, with up to eight runs sharing the 8 cores, where a run's CPU time is close to
-its wall time. The same tt channel run took 475 CPU-s alone on this machine (doc/notes/run_time.md), so
-eight runs at once cost each about 1.5 times as much.
+its wall time. The tt channel deck of commit d3d8e7c took 475 CPU-s alone on this machine
+(doc/notes/run_time.md), so eight runs at once cost each about 1.5 times as much.
 
 | Bench | Runs | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|---|
