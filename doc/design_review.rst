@@ -129,8 +129,9 @@ built yet says so, and the item stands in ``signoff/pending``.
        spin edge. Each sense drive now waits for the previous phase's bias drive to fall. The
        worst 10 us ripple window at tt fell from 233 uV to 3.6 uV.
      - bench/blocks/ripple_loop_hold.sp, bench/blocks/plate_amp_drift.sp, the windowed ripple rows
-       ``ripple_a`` and ``ripple_b``, and the 1 ms drift record (``make drift``), which was run
-       before the fix and at tt only after it. The findings are in doc/notes/ripple_loop.md and
+       ``ripple_a`` and ``ripple_b``, and the 1 ms drift record (``make drift``), last run on
+       commit de02efd: below 4.3 uV in every window at tt and ss_cold, but up to 431 uV at ff,
+       1.98 V, 80 C, listed in signoff/pending. The findings are in doc/notes/ripple_loop.md and
        doc/notes/plate_amp.md.
    * - R15, R21
      - A 50 us average of the 200 kHz ripple hid a phase that alternates between serve periods, and

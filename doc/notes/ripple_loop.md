@@ -92,6 +92,19 @@ At ss_cold nothing grows, but the windowed ripple sits near 200 uV in the window
 
 At tt every window stays below 1.4 uV to 1 ms, and at ss_cold below 0.9 uV, falling over the run. At ff, 1.98 V and 80 C the windows do not grow, and the held corrections move by about 1 uV between serves, but every window holds 280 to 540 uV. The served amplifier's window alternates between about 280 and 505 uV, and the channel output's mean moves from 0.40 mV to 0.52 mV over the run, so the amplifiers' output offset keeps moving and the loop follows it one serve behind. At ss_hot, also at 80 C but at 1.62 V, the channel's worst window is 16 uV. The source at ff and 80 C was not found, and the floor stands in signoff/pending.
 
+`make drift` was run twice more this session. The first run has the 0.18 um nfets, the integrator's 1.7 pF and the current-timed bias stretch that was later reverted (commit 49eaf38, run /work/runs/m5_drift). The second has the final circuits with the RC stretch (commit de02efd, run /work/runs/m10_drift, `signoff sim bench/records.toml drift --samples 0 -j 3`).
+
+| Corner | Circuit | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Growth A / B | Held drift A / B (uV per 20 us) |
+|---|---|---|---|---|---|
+| tt | current-timed stretch | 0.80 / 3.26 / 0.76 | 1.87 / 1.14 / 0.91 | 0.94 / 0.49 | -0.005 / 0.001 |
+| ss_cold | current-timed stretch | 0.90 / 0.19 / 1.51 | 0.85 / 0.16 / 1.76 | 1.67 / 2.08 | 0.12 / 0.12 |
+| ff, 1.98 V, 80 C | current-timed stretch | 0.85 / 9.06 / 1.72 | 2.22 / 23.0 / 2.85 | 2.01 / 1.29 | -0.056 / 0.022 |
+| tt | RC stretch, final | 4.22 / 2.17 / 0.31 | 3.81 / 2.53 / 0.47 | 0.07 / 0.12 | 0.009 / 0.009 |
+| ss_cold | RC stretch, final | 0.15 / 2.84 / 0.86 | 0.21 / 0.22 / 0.23 | 5.85 / 1.09 | -0.005 / -0.020 |
+| ff, 1.98 V, 80 C | RC stretch, final | 0.40 / 187 / 224 | 0.39 / 97 / 431 | 557 / 1109 | -0.071 / 0.015 |
+
+With the final circuits every window at tt and ss_cold stays below 4.3 uV to 1 ms. The growth ratios of 5.85 and 1.09 at ss_cold are ratios of windows below 3 uV, and no window there grows past 2.9 uV. At ff, 1.98 V and 80 C the ripple is 0.4 uV up to 300 us, like the other corners, and then rises to 187 and 97 uV by 500 us and 224 and 431 uV near 1 ms, against the 20 uV floor. The held corrections still move by less than 0.08 uV between serves there, so the loop is again following an amplifier output offset that moves, as in the run of commit 7c4a00a. With the current-timed stretch the same corner stayed below 23 uV in every window. At ff_cold the two stretches behave the other way round in the channel bench (channel.md), so the movement depends on the timing of the bias and sense drives at the fast corners and is not removed by either. Its source is not found, and drift_1ms stays in signoff/pending.
+
 ## Open points
 
 The plate amplifiers' output offset drifts by 2 uV/us at tt and 11 uV/us at ss_cold, and its rate changes over the 1 ms run. Plate currents, the amplifiers' trim node and the summer output stay constant while it does (sc3, sc4, tt1). Its source in plate_amp was not looked for here. Until it is removed, the closed-loop ripple floor at ss_cold is about ten times the 20 uV budget, and a faster loop (a larger removal fraction) would not help, since the removal is already about 1 in the channel.
