@@ -79,8 +79,8 @@ Every standard nfet that was 0.15 um long is now 0.18 um long, with its width ra
 0.15 um nfet model made Newton fail three or four times at most logic edges at -40 C on the fast
 corner, which made each ff_cold run cost three times a tt run; it now costs 1.1 to 1.2 times
 (doc/notes/run_time.md). The ff_cold gain moved from 595.2 to 600.6 and its worst closed-loop ripple
-window from 55.6 to 17.2 uV, both figures of runs whose steps had been cut below a picosecond at most
-edges. The ripple loop's integrator output capacitors are 1.7 pF instead of 2 pF, so that its transfer
+window from 55.6 to 17.2 uV; the old figures came from runs whose steps had been cut below a
+picosecond at most edges. The ripple loop's integrator output capacitors are 1.7 pF instead of 2 pF, so that its transfer
 loop keeps 46 degrees at the crossed sf_cold corner (doc/notes/crossed_corners.md). A bias drive stretch
 timed by a copy of a bias current met the planned 30 to 40 ns but left ripple at ff_cold through the
 shared bias rails, and was reverted (doc/notes/channel.md). Of the mismatch samples, tt sample 8 reads
