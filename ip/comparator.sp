@@ -1,10 +1,7 @@
 .subckt comparator INP INN THP THN POL STROBE CMP VDD VSS
 
-* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised by
-* the same 1.2 so that W/L stays. At tt the on-resistance moves by under 5%; at ss_hot it rises by
-* up to 10%, and by 70% where the gate has little overdrive (spin_matrix.sp). The kit's 0.15 um
-* nfet model makes Newton fail three or four times at most logic edges at -40 C on the fast
-* corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
+* Standard nfets are 0.18 um long, widths raised by 1.2 to keep W/L: the kit's 0.15 um nfet
+* model fails Newton at -40 C on the fast corner (doc/notes/run_time.md, spin_matrix.sp).
 
 * threshold polarity switches
 * Threshold nodes sit near VCM. A pfet pair passes them with POL low and an

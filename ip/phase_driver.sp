@@ -1,10 +1,7 @@
 .subckt phase_driver CLK S1 S2 S3 S4 C1 C2 SELA SELB SK1 SK2 SK3 SK4 BK1 BK2 BK3 BK4 CH1 CH1B CH2 CH2B DB DBB P1 P1B P2 P2B P1S1 P1S2 P1S3 P1S4 P1S1B P1S2B P1S3B P1S4B SA SAB SB SBB VDD VSS
 
-* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised by
-* the same 1.2 so that W/L stays. At tt the on-resistance moves by under 5%; at ss_hot it rises by
-* up to 10%, and by 70% where the gate has little overdrive (spin_matrix.sp). The kit's 0.15 um
-* nfet model makes Newton fail three or four times at most logic edges at -40 C on the fast
-* corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
+* Standard nfets are 0.18 um long, widths raised by 1.2 to keep W/L: the kit's 0.15 um nfet
+* model fails Newton at -40 C on the fast corner (doc/notes/run_time.md, spin_matrix.sp).
 
 * input inverters: 1 um pfet and 0.6 um nfet, they see the 1 kohm bench source
 * output inverters: 4 um pfet and 2.4 um nfet, each drives up to 0.4 pf of switch gates

@@ -1,10 +1,7 @@
 .subckt ripple_loop AP AN BP BN HA1T HA1B HA2T HA2B HB1T HB1B HB2T HB2B VCM IB INIT HOLD P2 P1S1B P1S2B P1S3B P1S4B SA SB VDD VSS
 
-* Standard-threshold nfets are 0.18 um long, not the minimum 0.15 um, with their widths raised by
-* the same 1.2 so that W/L stays. At tt the on-resistance moves by under 5%; at ss_hot it rises by
-* up to 10%, and by 70% where the gate has little overdrive (spin_matrix.sp). The kit's 0.15 um
-* nfet model makes Newton fail three or four times at most logic edges at -40 C on the fast
-* corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
+* Standard nfets are 0.18 um long, widths raised by 1.2 to keep W/L: the kit's 0.15 um nfet
+* model fails Newton at -40 C on the fast corner (doc/notes/run_time.md, spin_matrix.sp).
 
 * mim sides in um, cs over ch sets the removal per serve period
 .param cs_side=26.57 ch_side=92.06
