@@ -25,6 +25,7 @@ vstimallow stim_allow_a 0 {vdd}
 
 .save v(outp) v(outn) v(xdut.ap) v(xdut.an) v(xdut.bp) v(xdut.bn) v(ha) v(hb) i(vvdd)
 + i(vpa1) i(vpa2) i(vpa3) i(vpa4) i(vpb1) i(vpb2) i(vpb3) i(vpb4)
+.save v(xdut.ha1t) v(xdut.ha1b) v(xdut.ha2t) v(xdut.ha2b) v(xdut.hb1t) v(xdut.hb1b) v(xdut.hb2t) v(xdut.hb2b)
 
 .control
 set num_threads=1
@@ -39,9 +40,11 @@ let ipa = (abs(i(vpa1)) + abs(i(vpa2)) + abs(i(vpa3)) + abs(i(vpa4))) / 2
 let ipb = (abs(i(vpb1)) + abs(i(vpb2)) + abs(i(vpb3)) + abs(i(vpb4))) / 2
 let hall_a = v(ha)
 let hall_b = v(hb)
-linearize vout va vb idd ipa ipb hall_a hall_b
+let hold_a_cm = (v(xdut.ha1t) - v(xdut.ha1b) + v(xdut.ha2t) - v(xdut.ha2b)) / 2
+let hold_b_cm = (v(xdut.hb1t) - v(xdut.hb1b) + v(xdut.hb2t) - v(xdut.hb2b)) / 2
+linearize vout va vb idd ipa ipb hall_a hall_b hold_a_cm hold_b_cm
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat vout va vb idd ipa ipb hall_a hall_b
+wrdata channel.dat vout va vb idd ipa ipb hall_a hall_b hold_a_cm hold_b_cm
 .endc
 .end

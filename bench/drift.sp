@@ -35,9 +35,11 @@ let va = v(xdut.ap) - v(xdut.an)
 let vb = v(xdut.bp) - v(xdut.bn)
 let hold_a = v(xdut.ha1t) - v(xdut.ha1b) - v(xdut.ha2t) + v(xdut.ha2b)
 let hold_b = v(xdut.hb1t) - v(xdut.hb1b) - v(xdut.hb2t) + v(xdut.hb2b)
-linearize vout va vb hold_a hold_b
+let hold_a_cm = (v(xdut.ha1t) - v(xdut.ha1b) + v(xdut.ha2t) - v(xdut.ha2b)) / 2
+let hold_b_cm = (v(xdut.hb1t) - v(xdut.hb1b) + v(xdut.hb2t) - v(xdut.hb2b)) / 2
+linearize vout va vb hold_a hold_b hold_a_cm hold_b_cm
 set wr_singlescale
 set wr_vecnames
-wrdata drift.dat vout va vb hold_a hold_b
+wrdata drift.dat vout va vb hold_a hold_b hold_a_cm hold_b_cm
 .endc
 .end

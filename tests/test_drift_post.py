@@ -25,6 +25,8 @@ def run(amplitude_a, amplitude_b, stop=1000e-6):
         "vout": np.full_like(time, 1e-3),
         "hold_a": np.zeros_like(time),
         "hold_b": np.zeros_like(time),
+        "hold_a_cm": np.zeros_like(time),
+        "hold_b_cm": np.zeros_like(time),
     }
 
 
@@ -72,13 +74,25 @@ def test_held_drift_per_serve_with_sign_in_either_order():
     assert values["hold_b_uv"] == pytest.approx(2.0, abs=0.05)
 
 
+def test_common_mode_level_and_step_per_serve_with_sign():
+    data = run(lambda t: 1e-5 + 0 * t, lambda t: 1e-5 + 0 * t)
+    time = data["time"]
+    data["hold_a_cm"] = 5e-3 + staircase(time, 10e-6, 0.0, 4e-6)
+    data["hold_b_cm"] = -2e-3 + staircase(time, 0.0, 0.0, -7e-6)
+    values = drift.figures(data)
+    assert values["hold_a_cm_step_uv"] == pytest.approx(4.0, abs=0.01)
+    assert values["hold_b_cm_step_uv"] == pytest.approx(-7.0, abs=0.01)
+    assert values["hold_a_cm_250_mv"] == pytest.approx(5.0 + 4e-3 * 13.8, abs=1e-4)
+    assert values["hold_b_cm_950_mv"] == pytest.approx(-2.0 - 7e-3 * 49.2, abs=1e-4)
+
+
 def test_short_run_fails():
     with pytest.raises(measure.MeasureError):
         drift.figures(run(lambda t: 0 * t + 1e-5, lambda t: 0 * t + 1e-5, stop=600e-6))
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "drift.dat").write_text("time vout va vb hold_a hold_b\n0 0 0 nan 0 0\n1e-8 0 0 0 0 0\n")
+    (tmp_path / "drift.dat").write_text("time vout va vb hold_a hold_b hold_a_cm hold_b_cm\n0 0 0 nan 0 0 0 0\n1e-8 0 0 0 0 0 0 0\n")
     assert measure.report("drift", "drift.dat", drift.COLUMNS, drift.figures, ["x", str(tmp_path)]) == 1
 
 

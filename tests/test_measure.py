@@ -80,6 +80,7 @@ def synthetic_channel(gain_a, gain_b, offset, current_a=0.5e-3, current_b=0.5e-3
         "time": time, "vout": vout, "idd": np.full_like(time, 2.5e-3),
         "ipa": ipa, "ipb": ipb, "hall_a": hall_a, "hall_b": hall_b,
         "va": open_ripple + closed_ripple, "vb": 0.5 * (open_ripple + closed_ripple),
+        "hold_a_cm": np.zeros_like(time), "hold_b_cm": np.zeros_like(time),
     }
     return data
 
@@ -177,3 +178,46 @@ def test_report_prints_figures_or_fails(tmp_path, capsys):
     assert capsys.readouterr().out == "peak_v = 3\n"
     assert measure.report("bench", "run.dat", ["vb"], lambda data: {}, ["post", str(tmp_path)]) == 1
     assert measure.report("bench", "absent.dat", ["vout"], lambda data: {}, ["post", str(tmp_path)]) == 1
+
+
+def ramp_per_serve(time, plate, level, step):
+    """A held level that moves by step at the start of every serve of its amplifier."""
+    first = measure.FIRST_SERVE[plate]
+    serves = np.floor((time - first) / measure.SERVE_PERIOD) + 1
+    return level + step * np.clip(serves, 0, None)
+
+
+def test_serve_times_of_each_amplifier():
+    assert measure.serve_times("a", 250e-6, 300e-6) == pytest.approx([250e-6, 270e-6, 290e-6])
+    assert measure.serve_times("b", 250e-6, 300e-6) == pytest.approx([260e-6, 280e-6, 300e-6])
+
+
+def test_serve_changes_read_before_each_serve():
+    time = grid(320e-6)
+    value = ramp_per_serve(time, "a", 3e-3, 5e-6)
+    changes = measure.serve_changes(time, value, [250e-6, 270e-6, 290e-6])
+    assert changes == pytest.approx([5e-6, 5e-6], abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.serve_changes(time, value, [250e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.serve_changes(time, value, [250e-6, 270e-6], lead=0.5e-6, width=1e-6)
+
+
+def test_largest_keeps_sign_in_either_order():
+    assert measure.largest([2e-6, -5e-6, 4e-6]) == -5e-6
+    assert measure.largest([-5e-6, 2e-6, 6e-6]) == 6e-6
+    with pytest.raises(measure.MeasureError):
+        measure.largest([])
+
+
+def test_channel_hold_common_mode_step_of_each_amplifier():
+    data = synthetic_channel(300.0, 300.0, 0.0)
+    time = data["time"]
+    data["hold_a_cm"] = ramp_per_serve(time, "a", 1e-3, 240e-6)
+    data["hold_b_cm"] = ramp_per_serve(time, "b", -1e-3, -3e-6)
+    result = channel.figures(data)
+    assert result["hold_a_cm_step_uv"] == pytest.approx(240.0, rel=1e-3)
+    assert result["hold_b_cm_step_uv"] == pytest.approx(3.0, rel=1e-3)
+    data["hold_a_cm"], data["hold_b_cm"] = data["hold_b_cm"], ramp_per_serve(time, "b", 0.0, 240e-6)
+    swapped = channel.figures(data)
+    assert swapped["hold_b_cm_step_uv"] == pytest.approx(240.0, rel=1e-3)

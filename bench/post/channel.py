@@ -65,10 +65,13 @@ def figures(data):
         result[f"ripple_{plate}_open_mv"] = opened * 1e3
         result[f"ripple_{plate}_closed_uv"] = closed * 1e6
         result[f"ripple_{plate}_db"] = measure.ratio_db(opened, closed)
+        # the common mode of the hold pair, which the loop does not act on, read before each serve
+        steps = measure.serve_changes(time, data[f"hold_{plate}_cm"], measure.serve_times(plate, *SETTLED))
+        result[f"hold_{plate}_cm_step_uv"] = abs(measure.largest(steps)) * 1e6
     return result
 
 
-COLUMNS = ["vout", "va", "vb", "idd", "ipa", "ipb", "hall_a", "hall_b"]
+COLUMNS = ["vout", "va", "vb", "idd", "ipa", "ipb", "hall_a", "hall_b", "hold_a_cm", "hold_b_cm"]
 
 if __name__ == "__main__":
     sys.exit(measure.report("channel", "channel.dat", COLUMNS, figures, sys.argv))

@@ -83,6 +83,42 @@ def largest_tone(time, value, frequency, start, stop, window):
     return max(tone(time, value, frequency, edge, edge + window) for edge in edges)
 
 
+# amplifier A transfers in the first 1.25 us of the spin periods that start at 10 us + 20 us k, B in
+# those that start at 20 us k
+SERVE_PERIOD = 20e-6
+FIRST_SERVE = {"a": 10e-6, "b": 0.0}
+
+
+def serve_times(plate, start, stop):
+    """Starts of the serves of amplifier plate from start to stop, both included."""
+    first = FIRST_SERVE[plate]
+    count = int(np.floor((stop - first) / SERVE_PERIOD + 1e-6))
+    times = [first + k * SERVE_PERIOD for k in range(count + 1)]
+    return [t for t in times if start - 1e-12 <= t <= stop + 1e-12]
+
+
+def serve_changes(time, value, serves, lead=1e-6, width=0.8e-6):
+    """Changes of value between readings taken just before consecutive serves.
+
+    Each reading is the mean over width, ending lead - width before its serve starts, where the held
+    pair is quiet. Returns one change for each pair of consecutive serves.
+    """
+    serves = sorted(serves)
+    if len(serves) < 2:
+        raise MeasureError("fewer than two serves to compare")
+    if not 0 < width <= lead:
+        raise MeasureError(f"reading of {width} s does not end before its serve ({lead} s ahead)")
+    readings = [mean(time, value, serve - lead, serve - lead + width) for serve in serves]
+    return [after - before for before, after in zip(readings, readings[1:])]
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=abs)
+
+
 def farthest(values, nominal):
     """The value farthest from nominal."""
     if not values:
