@@ -1,5 +1,7 @@
 * bench model of one spinning-current hall plate
 * h carries the hall voltage at the nominal 0.5 mA bias (volts); the hall emf follows the real bias current
+* plate_arm is the arm resistance at 27 C, global so that a bench run can set it
+.param plate_arm=1000
 .subckt hall_plate t1 t2 t3 t4 h vss
 
 * terminal current sense
@@ -16,10 +18,10 @@ bhall4 e4 n4 v = v(h) / 0.5m / 4 * (i(vsense3) - i(vsense1))
 
 * bridge arms, 0.7 %/C
 * arm 1-2 is 4 ohm high, which gives 0.5 mV of offset at 0.5 mA
-rarm12 n1 n2 1004 tc1=0.007
-rarm23 n2 n3 1000 tc1=0.007
-rarm34 n3 n4 1000 tc1=0.007
-rarm41 n4 n1 1000 tc1=0.007
+rarm12 n1 n2 {plate_arm + 4} tc1=0.007
+rarm23 n2 n3 {plate_arm} tc1=0.007
+rarm34 n3 n4 {plate_arm} tc1=0.007
+rarm41 n4 n1 {plate_arm} tc1=0.007
 
 * well junction
 cwell1 t1 vss 0.5p

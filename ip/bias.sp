@@ -9,15 +9,45 @@ xenbn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1
 
 * reference, 10 uA in
 * The copies' drains sit at the pmos rails, 0.33 V at ss_cold against the diode's 0.8 V,
-* so all three are long to keep that difference from moving their current
+* so all of them are long to keep that difference from moving their current
 xref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA diode, long against drain voltage
 xrefoff IREF enb VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ pulls the reference off
-xsinkp vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+* one copy for each unit of the pmos diode, and one for the cascode bias
+xsinkp1 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp2 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp3 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp4 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp5 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp6 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp7 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp8 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp9 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
+xsinkp10 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
 xsinkc vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of the reference
 
 * pmos rails, unit 8.6/1 carries 10 uA at 0.2 V overdrive
-xdiode x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
-xdiodec vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+* The diode is ten units drawn one by one, because a single unit's mismatch moved both plate
+* currents together by 1.7% (sigma) over the tt samples. Each unit has its own nmos copy.
+xdiode1 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode2 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode3 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode4 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode5 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode6 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode7 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode8 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode9 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiode10 x0 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=8.6 l=1 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ pmos unit, 10 uA
+xdiodec1 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec2 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec3 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec4 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec5 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec6 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec7 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec8 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec9 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
+xdiodec10 vbp vbpc x0 VDD sky130_fd_pr__pfet_01v8 w=8.6 l=0.5 ad=2.49 as=2.49 pd=17.78 ps=17.78 $ unit cascode
 * one fifth of a unit, so the cascode leaves 0.3 V across the mirror
 xcasc vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8 w=1.7 l=1 ad=0.49 as=0.49 pd=3.98 ps=3.98 $ one fifth of a unit
 xvbpoff vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the rail off

@@ -6,13 +6,33 @@
 * kit's 0.15 um nfet model makes Newton fail three or four times at most logic edges at -40 C on
 * the fast corner, which tripled the channel's simulation time there (doc/notes/run_time.md).
 
-* bias in, plate terminals sit at 0.1 to 0.8 V so nfets pass the top too
-* 72/0.18: 48 ohm at tt, and 300 ohm at ss_hot with 0.75 V on the source, where the gate has
-* little overdrive (60/0.15 had 42 and 180 ohm); the plate source keeps its headroom
-xbiasin1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
-xbiasin2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
-xbiasin3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
-xbiasin4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=72 l=0.18 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 48 ohm at tt, 300 ohm at ss_hot
+* bias in, transmission gates
+* The nfets alone lost their overdrive at ss_hot with 1.3 kohm arms, where the plate top sits
+* near 0.9 V, and left the plate source 0.18 V. The pfets take over there. Their well is tied to
+* IPLATE, which is never below a plate terminal, so they have no body effect.
+* 48/0.18 nfet: carries the cold corners, where the plate top is below 0.3 V. It is narrower than
+* the 72 um nfet it replaces, so BKk is lighter and the gate opens 0.4 to 0.8 ns earlier.
+* 60/0.15 pfet: the gate drops 0.12 V at ss_hot with 1.3 kohm arms
+xbiasinn1 IPLATE BK1 P1 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cold corners
+xbiasinn2 IPLATE BK2 P2 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cold corners
+xbiasinn3 IPLATE BK3 P3 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cold corners
+xbiasinn4 IPLATE BK4 P4 VSS sky130_fd_pr__nfet_01v8 w=48 l=0.18 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ cold corners
+xbiasinp1 P1 bkb1 IPLATE IPLATE sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.12 V at ss_hot, 1.3 kohm
+xbiasinp2 P2 bkb2 IPLATE IPLATE sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.12 V at ss_hot, 1.3 kohm
+xbiasinp3 P3 bkb3 IPLATE IPLATE sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.12 V at ss_hot, 1.3 kohm
+xbiasinp4 P4 bkb4 IPLATE IPLATE sky130_fd_pr__pfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 0.12 V at ss_hot, 1.3 kohm
+
+* pfet gate drives
+* The inverters trip high, so each pfet opens early in the falling edge of BKk and never after
+* its nfet. Their weak pull-down closes the pfet late, after the nfet has already closed.
+xbkinvp1 bkb1 BK1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips high
+xbkinvn1 bkb1 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak pull-down
+xbkinvp2 bkb2 BK2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips high
+xbkinvn2 bkb2 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak pull-down
+xbkinvp3 bkb3 BK3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips high
+xbkinvn3 bkb3 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak pull-down
+xbkinvp4 bkb4 BK4 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong pull-up, trips high
+xbkinvn4 bkb4 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak pull-down
 
 * bias out to vss
 * 48/0.18: 18 ohm at tt and 28 ohm at ss_hot with full gate drive, 9 mV at 0.5 mA at tt
@@ -63,6 +83,7 @@ cwire2 P2 VSS 20f
 cwire3 P3 VSS 20f
 cwire4 P4 VSS 20f
 cwireplate IPLATE VSS 30f
+cwellplate IPLATE VSS 100f $ n-well of the bias-in pfets, about 300 um2
 cwiresenp SENP VSS 15f
 cwiresenn SENN VSS 15f
 .ends spin_matrix
