@@ -17,25 +17,36 @@ xs4p s4b S4 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xs4n s4b S4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ input inverter
 
 * sense drives
-* Each sense pair closes only once the outgoing bias pair has opened. Closed at the spin edge, it
-* met terminals still driven by the stretched bias pair, and the glitch drove the amplifiers to
-* their rails at every edge.
+* Each sense pair waits for an rc copy of the outgoing bias drive, not for the drive itself. The
+* drive crosses the nor threshold while the 48 um bias-out switch is still on, and a sense pair
+* closed then met its terminal near vss (or near the plate top) and kicked the amplifier inputs by
+* up to 190 mv at ff and 80 c. The copy adds 14 ns at ff and 80 c, where the terminals need 7 ns.
+xrd1 BK1 bk1d VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm, as in the bias stretch
+xrd2 BK2 bk2d VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm, as in the bias stretch
+xrd3 BK3 bk3d VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm, as in the bias stretch
+xrd4 BK4 bk4d VSS sky130_fd_pr__res_high_po w=0.35 l=108 $ 100 kohm, as in the bias stretch
+xcd1 bk1d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 22 ns time constant with the nor gates
+xcd2 bk2d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 22 ns time constant with the nor gates
+xcd3 bk3d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 22 ns time constant with the nor gates
+xcd4 bk4d VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pf, a 22 ns time constant with the nor gates
+
+* nor of the phase complement and the delayed bias drive
 xsk1pa sk1m s1b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
-xsk1pb SK1 BK4 sk1m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
+xsk1pb SK1 bk4d sk1m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
 xsk1na SK1 s1b VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
-xsk1nb SK1 BK4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
+xsk1nb SK1 bk4d VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
 xsk2pa sk2m s2b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
-xsk2pb SK2 BK1 sk2m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
+xsk2pb SK2 bk1d sk2m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
 xsk2na SK2 s2b VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
-xsk2nb SK2 BK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
+xsk2nb SK2 bk1d VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
 xsk3pa sk3m s3b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
-xsk3pb SK3 BK2 sk3m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
+xsk3pb SK3 bk2d sk3m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
 xsk3na SK3 s3b VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
-xsk3nb SK3 BK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
+xsk3nb SK3 bk2d VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
 xsk4pa sk4m s4b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
-xsk4pb SK4 BK3 sk4m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
+xsk4pb SK4 bk3d sk4m VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ series pair, twice the width
 xsk4na SK4 s4b VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
-xsk4nb SK4 BK3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
+xsk4nb SK4 bk3d VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ drives 4 sense gates
 
 * bias drives, each spin phase stretched at its end
 * 100 kohm and 0.5 pf: the delayed copy crosses mid-rail about 35 ns late

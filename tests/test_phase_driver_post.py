@@ -98,10 +98,24 @@ def test_short_run_fails():
         phase_driver.figures(train(once_per_period(), stop=12e-6), SUPPLY)
 
 
-def test_garbled_file_fails(tmp_path):
+def write(folder, data):
+    names = ["time", *phase_driver.COLUMNS]
+    rows = np.column_stack([data[name] for name in names])
+    np.savetxt(folder / "phase_driver.dat", rows, header=" ".join(names), comments="")
+
+
+def test_good_file_reads(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    write(tmp_path, train(once_per_period()))
+    assert phase_driver.main(["phase_driver.py", str(tmp_path), str(SUPPLY)]) == 0
+
+
+def test_garbled_file_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     (tmp_path / "phase_driver.dat").write_text("time p2 sk1\n0 0 x\n1e-9 0.1 0\n")
-    assert phase_driver.main([str(tmp_path), str(SUPPLY)]) == 1
+    assert phase_driver.main(["phase_driver.py", str(tmp_path), str(SUPPLY)]) == 1
 
 
-def test_missing_file_fails(tmp_path):
-    assert phase_driver.main([str(tmp_path), str(SUPPLY)]) == 1
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert phase_driver.main(["phase_driver.py", str(tmp_path), str(SUPPLY)]) == 1
