@@ -4,7 +4,7 @@
 * model fails Newton at -40 C on the fast corner (doc/notes/run_time.md, spin_matrix.sp).
 
 * mim sides in um, cs over ch sets the removal per serve period
-.param cs_side=26.57 ch_side=92.06
+.param cs_side=26.57 ch_side=92.06 ccm_side=83.54
 
 * bus of each amplifier, released while that amplifier transfers
 * the bus floats in its own transfer, so the served amplifier does not carry the sampling capacitors
@@ -86,6 +86,20 @@ xaz_n_out mid_n P2 out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0
 xaz_p_in in_p zero_gate mid_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
 xaz_p_out mid_p P2 out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
 
+* common-mode charge of the integrator inputs
+* in a transfer the inputs carry only the served pair's bottom plates and tops whose bus floats,
+* so the common charge that the switches leave there is kept, and the pair's sum mode returned with
+* 2.4 ms. each input takes a capacitor in every transfer that was refreshed from the output the
+* autozero ties it to, so a serve keeps ch/(ch+ccm) of the sum mode and leaves the difference alone.
+xccm_p ccm_p VSS sky130_fd_pr__cap_mim_m3_1 w={ccm_side} l={ccm_side} ; 14 pF, 0.55 of the sum mode left per serve, tau below 37 us at every corner
+xccm_n ccm_n VSS sky130_fd_pr__cap_mim_m3_1 w={ccm_side} l={ccm_side} ; as above
+xcm_p_in ccm_p transfer_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 kohm at ss_cold, small beside the two hold switches in series
+xcm_n_in ccm_n transfer_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as above
+xcm_p_mid ccm_p zero_late cm_mid_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pair as the autozero, about 1 us at ss_cold against 8.7 us of refresh
+xcm_p_out cm_mid_p P2 out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xcm_n_mid ccm_n zero_late cm_mid_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xcm_n_out cm_mid_n P2 out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+
 * hold capacitors, integration capacitors of the served amplifier in P2
 xch_a1 HA1B HA1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; 17 pF, removes about 80% of the ripple per serve
 xch_a2 HA2B HA2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
@@ -93,14 +107,14 @@ xch_b1 HB1B HB1T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
 xch_b2 HB2B HB2T sky130_fd_pr__cap_mim_m3_1 w={ch_side} l={ch_side} ; as above
 
 * hold switches
-xhold_a1t HA1T hold_a_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 60 kohm at the lowest swing, ss_cold
-xhold_a1b HA1B hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_a2t HA2T hold_a_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_a2b HA2B hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_b1t HB1T hold_b_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_b1b HB1B hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_b2t HB2T hold_b_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
-xhold_b2b HB2B hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
+xhold_a1t HA1T hold_a_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 30 kohm at the lowest swing, ss_cold, two in series with each pair's sum-mode charge
+xhold_a1b HA1B hold_a_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_a2t HA2T hold_a_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_a2b HA2B hold_a_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_b1t HB1T hold_b_gate out_p VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_b1b HB1B hold_b_gate in_n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_b2t HB2T hold_b_gate out_n VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
+xhold_b2b HB2B hold_b_gate in_p VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as above
 
 * init shorts
 xinit_a1 HA1T init_inv HA1B VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 20 us is long, keep it small
@@ -149,6 +163,14 @@ xgz_p2 zero_gate hold_b_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 xgz_n1 zero_gate hold_a_gate gz_1 VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; two in series
 xgz_n2 gz_1 hold_b_gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.01 l=0.18 ad=0.293 as=0.293 pd=2.6 ps=2.6 ; two in series
 
+* transfer gate, low while either pair transfers, and its late complement for the refresh
+* the refresh pair opens on P2 before a transfer starts and closes on zero_late only after the
+* input switch has opened, one inverter after it, so ccm never joins an input to an output.
+xgt_p transfer_gate zero_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgt_n transfer_gate zero_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.18 ad=0.146 as=0.146 pd=1.59 ps=1.59 ; logic
+xgl_p zero_late transfer_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; logic
+xgl_n zero_late transfer_gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.505 l=0.18 ad=0.146 as=0.146 pd=1.59 ps=1.59 ; logic
+
 * wire loads
 cw_bus_ap bus_ap VSS 80f
 cw_bus_an bus_an VSS 80f
@@ -174,6 +196,8 @@ cw_in_p in_p VSS 15f
 cw_in_n in_n VSS 15f
 cw_out_p out_p VSS 10f
 cw_out_n out_n VSS 10f
+cw_ccm_p ccm_p VSS 10f
+cw_ccm_n ccm_n VSS 10f
 cw_ha1t HA1T VSS 150f
 cw_ha2t HA2T VSS 150f
 cw_hb1t HB1T VSS 150f
@@ -196,21 +220,32 @@ xrbias_p bias_pd bias_pc vss sky130_fd_pr__res_high_po w=0.35 l=82 ; 78 kohm, 0.
 xmb3 bias_pd bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; density of the pfet cascodes
 
 * input pair and tail
-xm1 fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; weak inversion at 5 uA, lvt for headroom
-xm2 fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; as above
-xm3 tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 10 uA, copy of the reference
+* ccm lowers the transfer loop's feedback factor, and any input difference left when a transfer ends
+* takes ccm times that difference from the served pair, a leak the loop balances with ripple. the
+* pair runs at 10 uA a side so that the transfer settles within its 1.2 us.
+xm1 fold_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; weak inversion at 10 uA, lvt for headroom
+xm2 fold_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as above
+xm3 tail bias_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 20 uA, twice the reference
 
 * folded cascode
-xm4 fold_n bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; fixed 7.5 uA, 1.5 times the bias diode
-xm5 fold_p bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=2 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; as above
-xm4c fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA trimmed by the cmfb, small gate keeps its pole high
-xm5c fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as above
-xm6 outn bias_pc fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 5 uA cascode
-xm7 outp bias_pc fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; as above
-xm8 outn ib sink_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 5 uA cascode
-xm9 outp ib sink_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; as above
-xm10 sink_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; 5 uA, half the reference
-xm11 sink_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=13 l=4 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; as above
+xm4 fold_n bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; fixed 7.5 uA, long for output resistance
+xm5 fold_p bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=4 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; as above
+xm4c fold_n cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; 7.5 uA trimmed by the cmfb, three times its diode for common-mode speed in transfer, 3 um for output resistance
+xm5c fold_p cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=3 ad=20.88 as=20.88 pd=144.58 ps=144.58 ; as above
+xm6 outn bias_pc fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; 6 uA cascode, 3 um for gain, longer costs idle autozero phase
+xm7 outp bias_pc fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=3 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; as above
+xm8 outn reg_n sink_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 6 uA regulated cascode
+xm9 outp reg_p sink_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; as above
+xm10 sink_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; 6 uA, long for output resistance
+xm11 sink_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=26 l=8 ad=7.54 as=7.54 pd=52.58 ps=52.58 ; as above
+
+* cascode regulation
+* the pfet cascodes cannot be regulated the same way, because an lvt pfet needs 0.64 V of gate
+* drive at ss_cold and the folding nodes would then sit on the outputs.
+xma_n reg_n sink_n vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1.2 uA, holds the sink 0.48 to 0.54 V up
+xma_p reg_p sink_p vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as above
+xmr_n reg_n bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1.2 uA load, a fifth of the bias diode
+xmr_p reg_p bias_pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; as above
 
 * common-mode feedback, two pairs so that a differential swing leaves the sensed mean alone
 xmc1 vdd sensep cm_tail_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for a wide linear range
@@ -219,11 +254,11 @@ xmc3 vdd sensen cm_tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.2
 xmc4 cmfb ib cm_tail_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as above
 xmc5 cm_tail_p bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.5 uA
 xmc6 cm_tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.5 uA
-xmc7 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA diode, copy of xm4c
+xmc7 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 2.5 uA diode, a third of xm4c
 
 * output compensation, sets the dominant pole of both loops
-xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1 ; 1.7 pF, keeps 45 degrees in both transfer and autozero at sf_cold
-xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=29.1 l=29.1 ; 1.7 pF, keeps 45 degrees in both transfer and autozero at sf_cold
+xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF, idle autozero 58 degrees at ss_cold with the doubled input pair
+xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; as above
 
 * wire loads
 cw_fold_n fold_n vss 5f

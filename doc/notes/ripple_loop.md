@@ -1,8 +1,8 @@
 # ripple_loop design notes
 
-Each plate amplifier has its own bus and its own four pairs of 1.41 pF MIM sampling capacitors, with pairs 2 and 4 crossed at the bus. In the second half of every clock (P1SkB low) the tops of pair k of both amplifiers are switched onto the integrator inputs, which the autozero holds at the integrator's own level, while the bottoms follow the amplifier outputs through the bus. A pair therefore already holds its amplifier's level when it samples again and draws almost no charge. The integrator is a folded-cascode amplifier with lvt input pair, two-pair CMFB and 1 pF output compensation. In P2 the served amplifier's hold gate goes low: its four pairs are switched onto the inputs, its pair of 12 pF hold capacitors becomes the integrator's feedback, and its bus is released so that the transfer sees only the sampled charge. The integrator common mode is taken from the IB node, about 0.87 V at every corner, so that lone lvt pfets switch the hold plates, the capacitor tops and the autozero path.
+Each plate amplifier has its own bus and its own four pairs of 1.41 pF MIM sampling capacitors, with pairs 2 and 4 crossed at the bus. In the second half of every clock (P1SkB low) the tops of pair k of both amplifiers are switched onto the integrator inputs, which the autozero holds at the integrator's own level, while the bottoms follow the amplifier outputs through the bus. A pair therefore already holds its amplifier's level when it samples again and draws almost no charge. The integrator is a folded-cascode amplifier with lvt input pair, two-pair CMFB and output compensation (1 pF at first, 2.9 pF now). In P2 the served amplifier's hold gate goes low: its four pairs are switched onto the inputs, its pair of hold capacitors (12 pF at first, 17 pF now) becomes the integrator's feedback, and its bus is released so that the transfer sees only the sampled charge. The integrator common mode is taken from the IB node, about 0.87 V at every corner, so that lone lvt pfets switch the hold plates, the capacitor tops and the autozero path.
 
-The block has 101 MOSFETs, of which 23 are in the integrator amplifier. The first cut had 93.
+The block has 115 MOSFETs, of which 27 are in the integrator amplifier, and each integrator input has a 14 pF common-mode capacitor (hold_common_mode.md). The first cut had 93, and the block before the common-mode capacitors 101.
 
 ## Switch timing
 
