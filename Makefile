@@ -3,7 +3,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORNER ?= tt
 CONFIG = signoff/norspin.toml
 
-.PHONY: all setup rtl layout extract channel bench drift crossed hall-limits test signoff check clean
+.PHONY: all setup rtl layout extract channel bench drift ff-hot plate-hot crossed hall-limits test signoff check clean
 
 all: rtl
 
@@ -35,6 +35,14 @@ bench: rtl extract
 # the channel held at zero field for 1 ms at three corners, about 25 CPU-minutes each; not in CI
 drift: setup rtl
 	signoff sim bench/records.toml drift -j 2
+
+# the channel at ff, 1.98 V, 80 C, nominal and two mismatch samples, about 25 CPU-minutes; not in CI
+ff-hot: setup rtl extract
+	signoff sim $(CONFIG) channel --corner ff_cold --at temp=80 --samples 2 -j 3
+
+# the channel with plates of 1.3 kohm arms at ss_hot, the top of the supported range; not in CI
+plate-hot: setup rtl extract
+	signoff sim $(CONFIG) channel --corner ss_hot --samples 0 --at plate_arm=1300
 
 # the short benches once at the crossed corners, outside CI
 CROSSED_BENCHES = bias phase_driver stimulus stability noise comparator

@@ -57,11 +57,21 @@ Operation
 After EN rises and the bias block reports READY, the sequencer holds the amplifier input nodes at VDD/2
 for eight clocks (INIT). The ripple-reduction loop then serves each amplifier once every 20 us and removes
 72% to 80% of its offset ripple in each serve, so that a release with full-scale field has settled to a few
-millivolts at the amplifier output within 40 us. Each sense pair of the spinning matrix closes only after the
-outgoing bias pair has opened, so the amplifier inputs see no glitch at the spin edges.
+millivolts at the amplifier output within 40 us. The loop acts on the difference of each amplifier's two hold
+capacitors. Their common mode is returned to the integrator's autozero level by a capacitor on each integrator
+input, which joins the input in every transfer, so a disturbance of the common mode decays with a time
+constant of about 30 us. Each sense pair of the spinning matrix closes 14 to 28 ns after the outgoing bias
+pair has opened, once its terminals are back at their bridge levels, so the amplifier inputs see less than
+3 mV of differential kick at the spin edges.
 
 The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
 on both plates (+-0.9 V at the output).
+
+Each plate is biased at 0.5 mA within 3% for arm resistances at 27 C up to 1.9 kOhm at the slow and
+hot corner (1.62 V, 80 C) and up to at least 4.6 kOhm, the highest value run, at the slow and cold
+corner. The lowest value run, 500 Ohm at the slow and cold corner, gave 0.4939 mA (plate bias
+testbench, doc/notes/plate_bias.md). With 1.3 kOhm arms at the slow and hot corner the
+channel bench measured 0.4978 mA (``make plate-hot``).
 
 Self-test
 ---------

@@ -179,6 +179,68 @@ built yet says so, and the item stands in ``signoff/pending``.
      - The noise bench adds 4kTR of each summer resistor, with its value read from its own
        operating point, referred through the baseband gain.
      - The ``noise`` row at every corner.
+   * - R25
+     - INIT left each hold pair's common mode at zero, and every serve then added about 0.24 mV to
+       both capacitors of each amplifier (0.37 mV at ff, 1.98 V, 80 C). The common mode returned
+       only through the parasitics of the integrator inputs, with a time constant of 2.1 to 2.8 ms,
+       and with mismatch in the correction transconductor its ramp became a ramping correction.
+     - serious
+     - Each integrator input has a common-mode capacitor that is refreshed from the output the
+       autozero ties it to and joins the input in every transfer, so each serve keeps about half
+       of the pair's common mode. The return takes 30 to 34 us, and the common mode moves by
+       0.05 uV per serve in 250-300 us at tt (doc/notes/hold_common_mode.md).
+     - The hold_cm bench (row ``hold_cm_return``) and rows ``hold_cm_step_a`` and
+       ``hold_cm_step_b`` at every corner; rows ``ripple_a_samples`` and ``ripple_b_samples`` over
+       the eight tt samples; ``make drift``, which prints the common mode to 1 ms.
+   * - R26
+     - At ff, 1.98 V, 80 C each sense drive closed its pair as soon as the outgoing bias drive
+       crossed the NOR threshold, while the 48 um bias-out switch was still on, so the sense nodes
+       dipped by up to 305 mV and the OTA inputs saw up to 190 mV differential. The kick depended
+       on how the simulator stepped the edge.
+     - serious
+     - Each sense drive waits for a 100 kOhm, 0.2 pF copy of the outgoing bias drive, 14 to 28 ns
+       after it, where the terminals need about 7 ns. The kick at the OTA inputs is 0.09 to
+       2.5 mV at every corner and does not change with the step limit (doc/notes/spin_edge.md).
+     - The spin_edge bench, row ``spin_edge_kick`` at every corner; ``make drift``.
+   * - R27
+     - The plate current spread from 0.482 to 0.508 mA over the eight tt samples, both plates
+       together, because the 1:50 mirror copied a one-unit reference diode.
+     - moderate
+     - The reference diode is ten units, each with its own nmos copy of the reference, and the
+       plate sources are a 1:5 copy at the same density. The block bench gives 0.4954 to
+       0.5046 mA over the eight tt seeds (doc/notes/plate_bias.md).
+     - Row ``plate_bias_samples`` on ``plate_ma`` over the eight tt samples.
+   * - R28
+     - With one arm of plate A at 1000 Ohm times (1 + 0.02/V of its own voltage), a bench-side model
+       of the junction effect, the residual offset stays at 0.3 uV, but the output carries a
+       100 kHz square of 217 mV (362 uV input-referred). The plates' per-phase offsets are not
+       averaged anywhere in the channel, and at zero field with mismatch the output already carries
+       2 to 2.5 mV peak to peak at 100 kHz.
+     - moderate
+     - The datasheet states that the output must be averaged over whole spin periods and gives the
+       measured figures. A spin-synchronous averaging output stage is a mode beyond the
+       specification.
+     - Not built yet: the datasheet's output ripple figures from named runs belong to the model and
+       datasheet work, which stands in ``signoff/pending``.
+   * - R29
+     - STIM stays high for up to two clocks after TEST falls (4.14 us in an aborted test at tt),
+       because the sequencer gates it with the synchronised TEST, so about 300 mV of stimulus
+       reaches the output after the request is withdrawn.
+     - moderate
+     - STIM and POL are also gated by TEST itself, without the synchroniser.
+     - Not built yet: the sequencer's self-checking bench, which asserts STIM and POL low whenever
+       TEST is low, stands in ``signoff/pending``.
+   * - R30
+     - With plates of 1.3 kOhm arms at ss_hot the plate current fell to 0.4185 mA, because the
+       nfet-only bias-in switches lost their overdrive with the plate top near 0.9 V and left
+       the plate source 0.18 V.
+     - moderate
+     - Each bias-in switch is a transmission gate whose pfet half has its well on IPLATE and its
+       gate driven by an inverter of the bias drive inside the matrix. The plate current is
+       0.4978 mA with 1.3 kOhm arms at ss_hot, and it stays within 3% of 0.5 mA up to 1.9 kOhm
+       arms at ss_hot (doc/notes/plate_bias.md).
+     - ``make plate-hot``, outside CI, recorded in doc/notes/plate_bias.md; the datasheet's plate
+       resistance range.
    * - D1
      - INIT held only the OTA inputs. An open-loop amplifier with 1 mV of offset drives its output
        to a rail within INIT and Cf keeps that charge, which the 8 mV correction range cannot

@@ -122,7 +122,9 @@ The machine needs ngspice 45 with XSPICE and the Icarus co-simulation library, I
 | `make channel` | installs the Python packages, builds the sequencer and runs the channel bench at typical |
 | `make check` | installs the Python packages, runs the project's own tests and `signoff run` on every configuration in signoff/ |
 | `make layout` | draws the plate amplifier into build/layout/plate_amp.gds |
-| `make drift` | the channel at zero field for 1 ms at tt, ss_cold and ff at 1.98 V and 80 C, outside CI |
+| `make drift` | the channel at zero field for 1 ms at tt, ss_cold and ff at 1.98 V and 80 C, with the hold pairs' common mode, outside CI |
+| `make ff-hot` | the channel at ff, 1.98 V and 80 C, nominal and two mismatch samples, outside CI |
+| `make plate-hot` | the channel at ss_hot with plates of 1.3 kOhm arms, outside CI |
 | `make crossed` | the short benches at the crossed corners of bench/crossed.toml, outside CI |
 | `make hall-limits` | the self-test at ss_cold with +0.09 mV and -0.09 mV on both plates, outside CI |
 

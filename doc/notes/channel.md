@@ -4,7 +4,7 @@ These notes cover the bias block, the spinning matrix, the phase driver, the ben
 
 ## Bias, matrix and phase driver
 
-The bias block mirrors the 10 uA reference into cascoded PMOS rails. The reference diode and its two NMOS copies that feed the PMOS rails are 20/8 um. A PMOS unit of 8.6/1 um carries 10 uA, each plate source is 50 fingers of the unit's width, and every analog block receives one unit into its own NMOS diode. VCM is a 2 x 20 kOhm res_high_po divider with 5 pF, so it must only carry gate loads. READY rises when a 10 uA copy has charged 5 pF against a 5 uA sink, about 2.3 us after EN (bench/blocks/bias_tb.sp at tt, ss_cold, ss_hot and ff_cold).
+The bias block mirrors the 10 uA reference into cascoded PMOS rails. The reference diode and its NMOS copies that feed the PMOS rails are 20/8 um. A PMOS unit of 8.6/1 um carries 10 uA, each plate source is 50 fingers of the unit's width, and every analog block receives one unit into its own NMOS diode. The PMOS diode was one unit at first and is now ten, each with its own NMOS copy, because the single unit's mismatch moved both plate currents together (plate_bias.md). VCM is a 2 x 20 kOhm res_high_po divider with 5 pF, so it must only carry gate loads. READY rises when a 10 uA copy has charged 5 pF against a 5 uA sink, about 2.3 us after EN (bench/blocks/bias_tb.sp at tt, ss_cold, ss_hot and ff_cold).
 
 The plate current, averaged over a spin period of bench/blocks/front_end_tb.sp, is within 1.3% of 0.5 mA at every corner:
 
@@ -17,7 +17,7 @@ The plate current, averaged over a spin period of bench/blocks/front_end_tb.sp, 
 
 The before column is commit ccff5fe and the others are commit 82cf5d5. The channel bench at tt read plate_ma = 0.4987 mA, gain 610.5 and an offset of 0.81 uV on the extracted amplifiers (commit 5944ae2). The source and sink currents come from bench/blocks/bias_tb.sp. At ss_hot the plate terminals reach 0.70 V and the source output 0.77 V, and the plate source still keeps at least 0.26 V across its mirror device and 0.58 V across its cascode (bench/blocks/front_end_tb.sp, ss_hot).
 
-All 16 matrix switches are NMOS, because every plate terminal stays below 0.8 V. The bias pairs are driven by the spin phases stretched at their end by an RC of 100 kOhm and 0.5 pF. bench/blocks/phase_driver_tb.sp measured a stretch of 38 ns at tt, 53 ns at ss_cold and 26 ns at ff_cold. That is outside the planned 30 to 40 ns at both cold corners, but it still covers the 20 ns gap and ends well inside the 150 ns deadband, which is what the plate current needs. The lowest plate current over a spin period was 0.44 mA at tt and 0.43 mA at ss_cold (bench/blocks/front_end_tb.sp), so the plate never collapses in a gap. With the nfets at 0.18 um the phase driver bench gives 40.0 ns at tt, 55.3 ns at ss_hot and ss_cold and 28.2 ns at ff_cold (runs /work/runs/m2_pd_CORNER, commit b049f4a). One attempt to bring it into the planned band has been made. Each phase's timing node was a 0.36 pF MIM capacitor discharged from VDD by a copy of a 10 uA output of the bias block, and an inverter after it tripped near mid-rail, so that the stretch was C * VDD / 2 / I and gate delay: the MIM capacitance is 11.5% high where the supply is 1.62 V and 11% low where it is 1.98 V, and the two nearly cancel. The phase driver bench gave 32.8 ns at tt, 32.5 ns at ss_hot, 37.3 ns at ss_cold and 32.4 ns at ff_cold (runs /work/runs/b3_pd_CORNER, commit 36587ed), but the channel at ff_cold then kept 35 to 65 uV of 200 kHz ripple at each amplifier in every window from 150 us on, against 3 to 10 uV with the RC, and its gain fell from 600.6 to 594.7 (runs /work/runs/m5_ch_ff_cold and m6_ch_ff_cold_rc17, the latter the RC with everything else the same). The residue followed the connection to the bias block, not the stretch: fed from an ideal 10 uA source, with the bias block's output into a fixed load, the same phase driver gave 8.1 uV and a gain of 599.8 (run m7_d1); 1 pF on the mirror gate did not help (m7_d2, 70.5 uV), nor did a shorter stretch of the same circuit (m7_d3, 71.0 uV). That output shares its gate rails with the plate sources and the amplifiers' bias, and its drain swung by 17 mV at the spin edges against 14 mV on the cascode rail (scratch run /work/runs/s3). The RC was kept, and the attempt is reverted (commit de02efd). A second attempt, run as a scratch copy of commit 49eaf38 and not adopted yet, fed the four sinks' gates from the mirror diode through about 4 MOhm (res_high_po, 0.35/4300) and 2 pF (MIM, 32 um square), a low-pass of about 8 us, so that the spin-rate movement of the bias output no longer reaches the sinks. At ff_cold the stretch was 32.3 to 32.6 ns (phase driver bench, run /work/runs/m11_filt_pd), and the channel gave a gain of 599.3, a gain mismatch of 0.005% and 5.2 and 5.4 uV in the worst closed-loop ripple window, 58 dB (run /work/runs/m11_filt_ff_cold). The other corners, the 1 ms record at ff, 1.98 V, 80 C and a clean-clone run have not been run with it, so the block keeps the RC for now.
+The matrix switches were all NMOS at first, because every plate terminal stays below 0.8 V with 1 kOhm plates. The bias-in switches are now transmission gates, because with 1.3 kOhm arms at ss_hot the NMOS alone lost its overdrive (plate_bias.md). The bias pairs are driven by the spin phases stretched at their end by an RC of 100 kOhm and 0.5 pF. bench/blocks/phase_driver_tb.sp measured a stretch of 38 ns at tt, 53 ns at ss_cold and 26 ns at ff_cold. That is outside the planned 30 to 40 ns at both cold corners, but it still covers the 20 ns gap and ends well inside the 150 ns deadband, which is what the plate current needs. The lowest plate current over a spin period was 0.44 mA at tt and 0.43 mA at ss_cold (bench/blocks/front_end_tb.sp), so the plate never collapses in a gap. With the nfets at 0.18 um the phase driver bench gives 40.0 ns at tt, 55.3 ns at ss_hot and ss_cold and 28.2 ns at ff_cold (runs /work/runs/m2_pd_CORNER, commit b049f4a). One attempt to bring it into the planned band has been made. Each phase's timing node was a 0.36 pF MIM capacitor discharged from VDD by a copy of a 10 uA output of the bias block, and an inverter after it tripped near mid-rail, so that the stretch was C * VDD / 2 / I and gate delay: the MIM capacitance is 11.5% high where the supply is 1.62 V and 11% low where it is 1.98 V, and the two nearly cancel. The phase driver bench gave 32.8 ns at tt, 32.5 ns at ss_hot, 37.3 ns at ss_cold and 32.4 ns at ff_cold (runs /work/runs/b3_pd_CORNER, commit 36587ed), but the channel at ff_cold then kept 35 to 65 uV of 200 kHz ripple at each amplifier in every window from 150 us on, against 3 to 10 uV with the RC, and its gain fell from 600.6 to 594.7 (runs /work/runs/m5_ch_ff_cold and m6_ch_ff_cold_rc17, the latter the RC with everything else the same). The residue followed the connection to the bias block, not the stretch: fed from an ideal 10 uA source, with the bias block's output into a fixed load, the same phase driver gave 8.1 uV and a gain of 599.8 (run m7_d1); 1 pF on the mirror gate did not help (m7_d2, 70.5 uV), nor did a shorter stretch of the same circuit (m7_d3, 71.0 uV). That output shares its gate rails with the plate sources and the amplifiers' bias, and its drain swung by 17 mV at the spin edges against 14 mV on the cascode rail (scratch run /work/runs/s3). The RC was kept, and the attempt is reverted (commit de02efd). A second attempt, run as a scratch copy of commit 49eaf38 and not adopted yet, fed the four sinks' gates from the mirror diode through about 4 MOhm (res_high_po, 0.35/4300) and 2 pF (MIM, 32 um square), a low-pass of about 8 us, so that the spin-rate movement of the bias output no longer reaches the sinks. At ff_cold the stretch was 32.3 to 32.6 ns (phase driver bench, run /work/runs/m11_filt_pd), and the channel gave a gain of 599.3, a gain mismatch of 0.005% and 5.2 and 5.4 uV in the worst closed-loop ripple window, 58 dB (run /work/runs/m11_filt_ff_cold). The other corners, the 1 ms record at ff, 1.98 V, 80 C and a clean-clone run have not been run with it, so the block keeps the RC for now.
 
 In self-test, each matrix steers its plate's stimulus source and sink onto the two plate terminals of the active sense pair, on the plate side of the sense switches. In spin phase k a positive Hall voltage raises terminal k+1 against terminal k-1, so with POL low the source goes to terminal k+1 and the sink to terminal k-1, and POL exchanges them. Eight 1/0.15 um switches driven by the sense drives do the steering. The sense switches carry no stimulus current, so the stimulus voltage is the mean of the source and sink currents times the plate's own 1 kOhm sense resistance. A difference between source and sink current leaves through the grounded bias terminal, which is symmetric to both sense terminals, and adds no differential voltage.
 
