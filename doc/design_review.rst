@@ -129,10 +129,11 @@ built yet says so, and the item stands in ``signoff/pending``.
        spin edge. Each sense drive now waits for the previous phase's bias drive to fall. The
        worst 10 us ripple window at tt fell from 233 uV to 3.6 uV.
      - bench/blocks/ripple_loop_hold.sp, bench/blocks/plate_amp_drift.sp, the windowed ripple rows
-       ``ripple_a`` and ``ripple_b``, and the 1 ms drift record (``make drift``), last run on
-       commit de02efd: below 4.3 uV in every window at tt and ss_cold, but up to 431 uV at ff,
-       1.98 V, 80 C, listed in signoff/pending. The findings are in doc/notes/ripple_loop.md and
-       doc/notes/plate_amp.md.
+       ``ripple_a`` and ``ripple_b``, and the 1 ms drift record (``make drift``). On commit
+       de02efd it stayed below 4.3 uV in every window at tt and ss_cold but reached 431 uV at
+       ff, 1.98 V, 80 C. After the fixes of R25 and R26 (commit fdbb9b6) every window stays
+       below 0.25 uV to 1 ms at the three corners. The findings are in doc/notes/ripple_loop.md
+       and doc/notes/plate_amp.md.
    * - R15, R21
      - A 50 us average of the 200 kHz ripple hid a phase that alternates between serve periods, and
        a release with field on plate A added 75 mV to its loop-open level.
@@ -187,8 +188,11 @@ built yet says so, and the item stands in ``signoff/pending``.
      - serious
      - Each integrator input has a common-mode capacitor that is refreshed from the output the
        autozero ties it to and joins the input in every transfer, so each serve keeps about half
-       of the pair's common mode. The return takes 30 to 34 us, and the common mode moves by
-       0.05 uV per serve in 250-300 us at tt (doc/notes/hold_common_mode.md).
+       of the pair's common mode. Ccm lowered the transfer loop's speed, and the transfer left
+       enough of its input step unsettled to raise the closed-loop ripple floor from 3.6 to
+       20 uV at tt, so the integrator's input pair now runs at twice the current. The return
+       takes 34 to 37 us at the four corners, the common mode moves by at most 1.9 uV per serve
+       in 250-300 us at tt, and the floor is 7 uV (doc/notes/hold_common_mode.md).
      - The hold_cm bench (row ``hold_cm_return``) and rows ``hold_cm_step_a`` and
        ``hold_cm_step_b`` at every corner; rows ``ripple_a_samples`` and ``ripple_b_samples`` over
        the eight tt samples; ``make drift``, which prints the common mode to 1 ms.

@@ -159,3 +159,27 @@ Attempt 4 leaves 46.5 degrees on the idle autozero loop at ss_cold (run /work/ru
 ### Open points
 
 About 4 uV of the floor still comes with Ccm. It falls only weakly with Ccm, with the transfer crossing and with the compensation capacitor, and not with a faster refresh, and the leak bench at rest (2.5 to 5.3 uV per serve for 30 mV) does not explain it, so the remaining term needs the channel's own signals. The mismatch samples, the channel at the other corners, the ripple rows, the 1 ms records and the noise bench were not run with this amplifier. The plan's 0.12 mA for the loop should be checked against the added 12 uA.
+
+## The channel with every change of this round
+
+The runs below hold the circuits of commit fdbb9b6: this ripple loop, the delayed sense drives (spin_edge.md) and the ten-unit plate bias with transmission-gate bias-in switches (plate_bias.md). They were made from an export of that state with `signoff sim signoff/norspin.toml BENCH --corner C`, with the plate amplifiers extracted.
+
+The hold_cm bench at the four corners (run /work/runs/m_fin_short) gives a time constant of 34.8 us at tt, 36.4 us at ss_hot, 36.6 us at ss_cold and 33.9 us at ff_cold, and the correction moves by at most 0.65 uV while the common mode returns from 100 mV.
+
+The channel at tt over the eight mismatch samples (`--samples 8`, run /work/runs/m_fin_tt8):
+
+| Run | ripple_a_db / ripple_b_db | Closed-loop ripple A / B (uV) | gain_mismatch_pct | offset_uv | plate_ma |
+|---|---|---|---|---|---|
+| nominal | 52.8 / 52.7 | 7.4 / 7.4 | 0.198 | 0.03 | 0.4988 |
+| sample 1 | 44.3 / 53.3 | 125.8 / 171.5 | 0.273 | 4.12 | |
+| sample 2 | 53.4 / 53.5 | 181.1 / 96.8 | 0.248 | 3.09 | |
+| sample 3 | 50.2 / 42.8 | 122.7 / 73.9 | 0.226 | 15.28 | |
+| sample 4 | 53.3 / 53.4 | 101.0 / 40.0 | 0.541 | 2.42 | |
+| sample 5 | 53.2 / 44.8 | 420.8 / 60.7 | 0.355 | 9.47 | |
+| sample 6 | 51.7 / 53.5 | 389.3 / 224.8 | 0.163 | 1.24 | |
+| sample 7 | 54.0 / 53.8 | 301.5 / 268.4 | 0.000 | 11.21 | |
+| sample 8 | 51.3 / 54.3 | 58.5 / 71.0 | 0.051 | 2.30 | |
+
+The plate current of the samples stays within 0.4926 to 0.5047 mA, and the common mode of either hold pair moves by 1.88 uV (A) and 1.02 uV (B) per serve in the nominal run. Every ripple sample is at least 42.8 dB below its loop-open level, where the run of the earlier block (Ccm of 17 pF and the old amplifier, run /work/runs/m_var_v1_tt8) read 28.9 dB at amplifier B of sample 8 and the block before the common-mode capacitors read 25.2 dB there.
+
+The mismatch draws follow the device list, so the samples of this run are not the same draws as those of the earlier runs. Two figures moved closer to their limits than in the clean-clone run of commit de02efd: the largest gain mismatch is 0.54% (sample 4) against 0.43%, and the largest residual offset is 15.3 uV (sample 3) against 5.9 uV. Both still meet their rows (0.6% and 40 uV). Which change moved them was not run down.

@@ -87,3 +87,7 @@ The first timing comparison used a 5 ns step and showed the transmission gate op
 ## Not run
 
 The channel over the eight tt samples, the channel at ss_cold and ff_cold, the stimulus, self-test and spin-edge benches were not run with these changes. The charge that the PMOS gates inject at the spin edge was not measured apart from the rest of the matrix.
+
+## Channel over the mismatch samples
+
+The channel bench at tt over the eight mismatch samples, with every change of this round in (commit fdbb9b6, run /work/runs/m_fin_tt8, `signoff sim signoff/norspin.toml channel --corner tt --samples 8`), gives a plate current of 0.4926 to 0.5047 mA, the plate farther from 0.5 mA in each sample, and 0.4988 mA without mismatch. The supply current is 2.19 mA at tt.

@@ -137,3 +137,17 @@ The ratios of the last to the first epoch are 5.5 and 8.6, but from a floor of 0
 At ff, 1.98 V and 80 C the ripple still grows: from 7.5 uV at 250 us to 50 to 71 uV at 500 us and 48 to 68 uV near 1 ms, above the 20 uV floor, while the held corrections move by only 0.012 uV between serves. As at tt before the fix, the amplifiers' own output offset moves and the loop follows it. At 80 C leakage into the floating input nodes XP and XN is the first thing to check. It was not looked at.
 
 With the held corrections moving by 0.003 uV at tt and 0.012 uV at ff, 1.98 V and 80 C between serves, the Hold figure after the fix is below 0.1 uV at both, and at ss_cold (0.010 and 0.017 uV), against 10 uV. The other corners of the Hold table above were not rerun after the fix.
+
+## 1 ms records after the common-mode capacitors and the delayed sense drives
+
+`make drift` was run on the circuits of commit fdbb9b6 (`signoff sim bench/records.toml drift -j 3`, run /work/runs/m_fin_drift; schematic plate amplifiers, as bench/records.toml gives them). The record now also prints the common mode of each hold pair, the mean of its two capacitor voltages, averaged over each epoch, and its largest change between consecutive serves from 250 us to 1 ms.
+
+| Corner | Worst window A, 250 / 500 / 950 us (uV) | Worst window B, 250 / 500 / 950 us (uV) | Common mode A / B at 250 and 950 us (mV) | Largest common-mode step A / B (uV) |
+|---|---|---|---|---|
+| tt | 0.08 / 0.17 / 0.17 | 0.08 / 0.13 / 0.19 | 0.661, 0.662 / 0.660, 0.661 | 1.88 / 1.03 |
+| ss_cold | 0.09 / 0.24 / 0.09 | 0.10 / 0.07 / 0.09 | 0.319, 0.319 / 0.316, 0.317 | 0.35 / 0.25 |
+| ff, 1.98 V, 80 C | 0.09 / 0.12 / 0.11 | 0.10 / 0.11 / 0.13 | 1.043, 1.046 / 1.042, 1.044 | 3.57 / 2.00 |
+
+No window at any corner exceeds 0.25 uV, against the 20 uV floor, and no record shows an event: the ff, 1.98 V, 80 C record, which read 224 and 431 uV near 1 ms at commit de02efd, now reads 0.11 and 0.13 uV. The held corrections move by less than 0.01 uV between serves. The growth figures of 0.88 to 2.38 (the stretch rows of bench/records.toml, which gate nothing, miss 1.25 at tt) are ratios of windows below 0.2 uV, at the level of the simulator's own noise. The common mode of every pair has settled by 250 us and stays within 4 uV of its level to 1 ms.
+
+A record of the same length on the ripple loop before the integrator amplifier was changed (Ccm of 17 pF, run /work/runs/m_pre_drift) gave windows below 0.73 uV and common-mode steps below 1.7 uV at the three corners.

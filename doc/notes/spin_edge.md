@@ -97,3 +97,7 @@ At the default tolerances the gain of 595.9 and the ripple of 71 uV came with th
 ## Open points
 
 The 1 ms record at ff, 1.98 V, 80 C (drift_1ms) was not rerun, so whether the growth there came from these edges is still to be shown. The channel was run only at ff_cold, and no mismatch sample was run. The spin_edge bench has no row in the limits yet.
+
+## With every change of this round
+
+With the ripple loop and plate bias changes of commit fdbb9b6 also in, the spin edge bench at the four corners (run /work/runs/m_fin_short) gives sense_dip_mv / ota_kick_mv of 27.9 / 0.74 at tt, 27.0 / 0.23 at ss_hot, 22.8 / 1.70 at ss_cold and 35.4 / 0.13 at ff_cold, with sense waits of 14.4 to 27.7 ns.
