@@ -45,7 +45,7 @@ plate-hot: setup rtl extract
 	signoff sim $(CONFIG) channel --corner ss_hot --samples 0 --at plate_arm=1300
 
 # the short benches once at the crossed corners, outside CI
-CROSSED_BENCHES = bias phase_driver stimulus stability noise comparator
+CROSSED_BENCHES = bias phase_driver stimulus stability noise comparator hold_cm spin_edge
 
 crossed: setup rtl extract
 	set -e; for bench in $(CROSSED_BENCHES); do signoff sim bench/crossed.toml $$bench -j 2; done

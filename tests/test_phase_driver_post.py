@@ -4,34 +4,25 @@ import sys
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench", "post"))
 import measure  # noqa: E402
 import phase_driver  # noqa: E402
+from waveforms import trapezoid  # noqa: E402
 
 SUPPLY = 1.8
 STEP = 1e-9
-EDGE = 2e-9
-
-
-def trapezoid(time, pulses):
-    """Unit pulses with linear edges of EDGE between their 50% points."""
-    value = np.zeros_like(time)
-    for start, stop in pulses:
-        rise = np.clip((time - start) / EDGE + 0.5, 0, 1)
-        fall = np.clip((stop - time) / EDGE + 0.5, 0, 1)
-        value = np.maximum(value, np.minimum(rise, fall))
-    return SUPPLY * value
 
 
 def train(transfers, stretch=35e-9, stop=52e-6):
     """Wrdata columns with transfer pulses and spin and bias drives of the bench timing."""
     time = np.arange(0, stop, STEP)
-    data = {"time": time, "p2": trapezoid(time, transfers)}
+    data = {"time": time, "p2": trapezoid(time, transfers, SUPPLY)}
     for phase in range(1, 5):
         spin = [(k * 10e-6 + (phase - 1) * 2.5e-6 + 30e-9, k * 10e-6 + phase * 2.5e-6 + 10e-9)
                 for k in range(6)]
-        data[f"sk{phase}"] = trapezoid(time, spin)
-        data[f"bk{phase}"] = trapezoid(time, [(a, b + stretch) for a, b in spin])
+        data[f"sk{phase}"] = trapezoid(time, spin, SUPPLY)
+        data[f"bk{phase}"] = trapezoid(time, [(a, b + stretch) for a, b in spin], SUPPLY)
     return data
 
 
@@ -60,7 +51,7 @@ def test_glitch_at_second_clock_is_counted():
 def test_glitch_below_half_supply_is_counted():
     data = train(once_per_period())
     time = data["time"]
-    partial = 0.35 * trapezoid(time, [(32.5e-6, 32.51e-6)])
+    partial = 0.35 * trapezoid(time, [(32.5e-6, 32.51e-6)], SUPPLY)
     data["p2"] = np.maximum(data["p2"], partial)
     values = phase_driver.figures(data, SUPPLY)
     assert values["p2_pulses_min"] == 1

@@ -4,27 +4,18 @@ import sys
 import numpy as np
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "bench", "post"))
 import measure  # noqa: E402
 import spin_edge  # noqa: E402
+from waveforms import trapezoid  # noqa: E402
 
 SUPPLY = 1.8
 STEP = 1e-9
-EDGE = 2e-9
 CLOCK = 2.5e-6
 LEVEL = 0.35
 RELEASE = 3.75e-6
 STOP = 16e-6
-
-
-def trapezoid(time, pulses):
-    """Unit pulses with linear edges of EDGE between their 50% points."""
-    value = np.zeros_like(time)
-    for start, stop in pulses:
-        rise = np.clip((time - start) / EDGE + 0.5, 0, 1)
-        fall = np.clip((stop - time) / EDGE + 0.5, 0, 1)
-        value = np.maximum(value, np.minimum(rise, fall))
-    return value
 
 
 def edge(clock):

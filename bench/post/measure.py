@@ -142,6 +142,16 @@ def supply(argv):
     return float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else float(argv[2])
 
 
+def report_at_supply(bench, filename, columns, figures, argv):
+    """As report, for figures that also take the corner's supply."""
+    try:
+        level = supply(argv)
+    except (KeyError, IndexError, ValueError):
+        print(f"{bench}: supply unknown, give it after the folder", file=sys.stderr)
+        return 1
+    return report(bench, filename, columns, lambda data: figures(data, level), argv)
+
+
 def report(bench, filename, columns, figures, argv):
     """Prints a bench's figures from its wrdata file; returns 1, with the reason, when any is missing."""
     try:

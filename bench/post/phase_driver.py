@@ -74,13 +74,7 @@ COLUMNS = ["p2", "sk1", "sk2", "sk3", "sk4", "bk1", "bk2", "bk3", "bk4"]
 
 
 def main(argv):
-    try:
-        supply = measure.supply(argv)
-    except (KeyError, IndexError, ValueError):
-        print("phase_driver: supply unknown, give it after the folder", file=sys.stderr)
-        return 1
-    return measure.report("phase_driver", "phase_driver.dat", COLUMNS,
-                          lambda data: figures(data, supply), argv)
+    return measure.report_at_supply("phase_driver", "phase_driver.dat", COLUMNS, figures, argv)
 
 
 if __name__ == "__main__":

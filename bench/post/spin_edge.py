@@ -77,13 +77,7 @@ def figures(data, supply):
 
 
 def main(argv):
-    try:
-        supply = measure.supply(argv)
-    except (KeyError, IndexError, ValueError):
-        print("spin_edge: supply unknown, give it after the folder", file=sys.stderr)
-        return 1
-    return measure.report("spin_edge", "spin_edge.dat", COLUMNS,
-                          lambda data: figures(data, supply), argv)
+    return measure.report_at_supply("spin_edge", "spin_edge.dat", COLUMNS, figures, argv)
 
 
 if __name__ == "__main__":
