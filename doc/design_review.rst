@@ -192,7 +192,8 @@ built yet says so, and the item stands in ``signoff/pending``.
        enough of its input step unsettled to raise the closed-loop ripple floor from 3.6 to
        20 uV at tt, so the integrator's input pair now runs at twice the current. The return
        takes 34 to 37 us at the four corners, the common mode moves by at most 1.9 uV per serve
-       in 250-300 us at tt, and the floor is 7 uV (doc/notes/hold_common_mode.md).
+       in 250-300 us at tt, and the floor is 12 uV with the 4.5 pF output capacitors that the
+       crossed corners need (doc/notes/hold_common_mode.md, doc/notes/crossed_corners.md).
      - The hold_cm bench (row ``hold_cm_return``) and rows ``hold_cm_step_a`` and
        ``hold_cm_step_b`` at every corner; rows ``ripple_a_samples`` and ``ripple_b_samples`` over
        the eight tt samples; ``make drift``, which prints the common mode to 1 ms.

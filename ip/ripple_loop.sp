@@ -257,8 +257,8 @@ xmc6 cm_tail_n bias_n vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd
 xmc7 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; 2.5 uA diode, a third of xm4c
 
 * output compensation, sets the dominant pole of both loops
-xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; 2.9 pF, idle autozero 58 degrees at ss_cold with the doubled input pair
-xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 ; as above
+xcc_p outp vss sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5 ; 4.5 pF, idle autozero 49.8 degrees at the crossed sf_cold corner
+xcc_n outn vss sky130_fd_pr__cap_mim_m3_1 w=47.5 l=47.5 ; as above
 
 * wire loads
 cw_fold_n fold_n vss 5f

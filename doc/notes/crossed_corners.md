@@ -63,3 +63,22 @@ The stability bench at the six crossings was run again after the hold capacitors
 ## Open points
 
 The plate amplifier's loop gain falls to 27.5 to 28.8 at fast and hot with the low supply, below the 30 that the gain budget assumes, which lowers the channel gain by about 0.5% there. It is not a failure of a row, and it is a budget of the plan, not a limit of the specification. Three attempts are on record. The first plate amplifier gave 23.5 to 25.1. The mirrored common-mode control gave 27.5 to 28.8 (table above). Scratch variants of the block at ff, 1.62 V, 80 C with high passives then lengthened in turn the common-mode mirror (32/2), the output sinks (22/4), the PMOS cascodes (54/3) and the trim sources (120/3); the DC open-loop gain at zero output rose from 1770 to 1774, 1780, 1815 and 1796, at most 2.5% (scratch runs var_a to var_e, plate_amp gain and open-loop decks). The loss at 80 C and 1.62 V comes from the input pair's weak-inversion gm and the folding node, and another 10% needs a gain-boosted cascode, which was not built. The whole channel, the self-test and the start-up bench were not run at these corners, because each run costs 12 to 17 CPU-minutes.
+
+## After the common-mode capacitors, the delayed sense drives and the plate bias changes
+
+The stability, hold_cm, spin_edge and phase_driver benches were run once at the six crossings on commit ab6f7a6 (`signoff sim bench/crossed.toml BENCH -j 2`, runs /work/runs/m_crossed_BENCH). The integrator amplifier of that commit, with its doubled input pair, longer folding devices and 2.9 pF output capacitors (hold_common_mode.md), failed at two crossings: its idle autozero loop kept only 40.9 degrees at sf_cold and 43.9 degrees at ss_cold_fast_rc, against at least 57.7 degrees at the locked corners.
+
+The output capacitors were the remedy. With 3.5 pF the idle autozero loop kept 44.8 and 48.0 degrees at sf_cold and ss_cold_fast_rc (run /work/runs/m_c35), with the pfet cascodes at 24/2 instead of 36/3 43.9 and 47.8 degrees (m_l2a), and with both 47.4 and 51.4 degrees (m_l2b). With 4.5 pF it keeps 49.8 and 53.2 degrees, and the transfer loop 62.9 and 67.7 degrees (m_c45). The block now has 4.5 pF. At the locked corners this gives an integrator margin of 67.1 degrees at ss_cold to 75.1 degrees at ss_hot, and a common-mode return of 34.0 to 36.8 us (run /work/runs/m_c45_short). The price is a slower transfer: the closed-loop floor of the channel at tt rises from 7.4 to 12.0 uV, 48.6 dB below the loop-open level (run /work/runs/m_c45_ch_tt).
+
+The other figures at the crossings are those of commit ab6f7a6, with 2.9 pF.
+
+| Corner | Common-mode return (us) | OTA kick at the spin edge (mV) | Sense wait after the bias drive (ns) | P2 per spin period, shortest (us) | Bias stretch (ns) |
+|---|---|---|---|---|---|
+| ss_cold_fast_rc | 37.4 | 0.22 | 17.0 | 1, 1.188 | 34.6 |
+| ff_hot_low | 34.6 | 2.87 | 22.9 | 1, 1.159 | 58.6 |
+| ff_hot_low_fast_rc | 34.1 | 0.07 | 13.5 | 1, 1.191 | 36.0 |
+| ff_hot | 34.1 | 0.14 | 14.2 | 1, 1.195 | 31.3 |
+| sf_cold | 42.3 | 0.37 | 22.8 | 1, 1.175 | 41.5 |
+| fs_hot | 34.4 | 0.89 | 16.0 | 1, 1.175 | 48.8 |
+
+The plate amplifier's loop gain at the fast and hot crossings with the low supply stays at 27.5 and 28.8, as before, and its margins at 93.5 to 96.5 degrees (differential) and 52.6 to 61.3 degrees (common mode). The summer keeps at least 66.8 degrees. The common-mode return is slowest at sf_cold, 42.3 us with 2.9 pF, below the 50 us row of the locked corners; it was not rerun with 4.5 pF there. The stimulus, noise, comparator and bias benches were not rerun at the crossings in this round.

@@ -183,3 +183,7 @@ The channel at tt over the eight mismatch samples (`--samples 8`, run /work/runs
 The plate current of the samples stays within 0.4926 to 0.5047 mA, and the common mode of either hold pair moves by 1.88 uV (A) and 1.02 uV (B) per serve in the nominal run. Every ripple sample is at least 42.8 dB below its loop-open level, where the run of the earlier block (Ccm of 17 pF and the old amplifier, run /work/runs/m_var_v1_tt8) read 28.9 dB at amplifier B of sample 8 and the block before the common-mode capacitors read 25.2 dB there.
 
 The mismatch draws follow the device list, so the samples of this run are not the same draws as those of the earlier runs. Two figures moved closer to their limits than in the clean-clone run of commit de02efd: the largest gain mismatch is 0.54% (sample 4) against 0.43%, and the largest residual offset is 15.3 uV (sample 3) against 5.9 uV. Both still meet their rows (0.6% and 40 uV). Which change moved them was not run down.
+
+## Output capacitors for the crossed corners
+
+At the crossed corners sf_cold and ss_cold_fast_rc the amplifier above kept only 40.9 and 43.9 degrees on its idle autozero loop, so its output capacitors are now 4.5 pF instead of 2.9 pF (crossed_corners.md). The channel at tt nominal then gives a closed-loop floor of 12.0 / 12.0 uV instead of 7.4 uV, ripple 48.6 dB, gain 600.21, gain mismatch 0.20% and common-mode steps of 1.95 and 1.09 uV per serve (run /work/runs/m_c45_ch_tt), and the hold_cm bench gives 35.0, 36.7, 36.8 and 34.0 us at tt, ss_hot, ss_cold and ff_cold (run /work/runs/m_c45_short). The eight-sample run and the 1 ms records above were made with 2.9 pF.
