@@ -27,6 +27,8 @@ xdut vdd 0 en iref pa1 pa2 pa3 pa4 pb1 pb2 pb3 pb4 clk s1 s2 s3 s4 c1 c2 sela se
 coutp outp 0 2p
 coutn outn 0 2p
 
-* the summer is unbiased while EN is low, and without a start on its summing nodes the operating
-* point search drives the res_xhigh_po voltage coefficient out of range
+* the summer is unbiased while EN is low, and without a start on its summing nodes and feedback
+* ends the operating point search drives the res_xhigh_po voltage coefficient out of range (the
+* feedback ends at ff_cold, mismatch sample 1)
 .nodeset v(xdut.xsum.sump)={vdd/2} v(xdut.xsum.sumn)={vdd/2}
+.nodeset v(xdut.xsum.fbp)={vdd/2} v(xdut.xsum.fbn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}

@@ -54,6 +54,10 @@ rdcxpb xdut.xampb.xp xdut.vcm 1e9 noisy=0
 rdcxnb xdut.xampb.xn xdut.vcm 1e9 noisy=0
 coutn outn 0 2p
 
+* without a start on the summing nodes the operating point at tt settled with the summer dead
+* (a baseband gain of 2e-10) once the ripple loop had its common-mode capacitors
+.nodeset v(xdut.xsum.sump)={vdd/2} v(xdut.xsum.sumn)={vdd/2}
+
 .control
 set num_threads=1
 
