@@ -94,13 +94,13 @@ Characteristics
 ---------------
 
 The figures at the four sign-off corners are in the results table of the README, with the run that
-made them: the clean-clone run of commit de02efd, with the plate amplifiers simulated from their
-extraction. Without mismatch the channel gain is 598.7 to 603.7 at the four corners, the residual offset
-is below 0.15 uV, and the ripple loop leaves 2.4 and 4.4 uV of 200 kHz ripple at amplifiers A and B in
-the worst 10 us window at tt, 8.9 uV at ss_cold, 15.0 and 20.0 uV at ss_hot and 8.1 and 17.2 uV at
-ff_cold. Over the mismatch samples the channel gain stays within 595.7 to 603.8, the two paths agree to
-0.43% over the eight tt samples, the residual offset stays below 6 uV, and the ripple is at least 37 dB
-below its loop-open level in the samples that the ripple rows judge (one further tt sample reads 25.2 dB
-at amplifier B). With full-scale field present at enable, the plate amplifiers' output common mode
-settles within 10 mV in 2.5 us after EN and 12.5 us to 17.5 us after a supply ramp. The supply current
-is 2.09 mA at tt, including both plates' 1 mA.
+made them: the clean-clone run of commit d53cbd3, with the plate amplifiers simulated from their
+extraction. Without mismatch the channel gain is 598.8 to 604.1 at the four corners and the residual
+offset is below 0.1 uV. The ripple loop leaves 12.0 uV of 200 kHz ripple at each amplifier in the
+worst 10 us window at tt, 12.4 to 12.6 uV at ss_cold and ff_cold, and 39 to 45 uV at ss_hot. Over the
+mismatch samples the channel gain stays within 595.0 to 604.4, the two paths agree to 0.54% over the
+eight tt samples, the residual offset stays below 15.5 uV, and the ripple is at least 42.6 dB below
+its loop-open level. The plate current stays within 0.493 to 0.505 mA over the tt samples. With
+full-scale field present at enable, the plate amplifiers' output common mode settles within 10 mV in
+2.5 us after EN and 12.5 us to 17.5 us after a supply ramp. The supply current is 2.19 mA at tt,
+including both plates' 1 mA.

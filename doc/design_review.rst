@@ -165,7 +165,8 @@ built yet says so, and the item stands in ``signoff/pending``.
        Parallel MIM units of the extracted amplifiers are merged. Every standard nfet is 0.18 um
        long, because the kit's 0.15 um nfet model made Newton fail at most logic edges at -40 C
        on the fast corner and tripled the cost of the ff_cold runs (doc/notes/run_time.md).
-     - The CPU and wall time that ``.ci/run`` prints, recorded in the README.
+     - The CPU and wall time that ``.ci/run`` prints, recorded in the README: 136 CPU-minutes
+       and 20 minutes on 8 cores for commit d53cbd3.
    * - R19
      - The stability bench rebuilt the ripple loop's switch network by hand and opened loops by
        device name, which fails once plate_amp is extracted.
@@ -192,8 +193,9 @@ built yet says so, and the item stands in ``signoff/pending``.
        enough of its input step unsettled to raise the closed-loop ripple floor from 3.6 to
        20 uV at tt, so the integrator's input pair now runs at twice the current. The return
        takes 34 to 37 us at the four corners, the common mode moves by at most 1.9 uV per serve
-       in 250-300 us at tt, and the floor is 12 uV with the 4.5 pF output capacitors that the
-       crossed corners need (doc/notes/hold_common_mode.md, doc/notes/crossed_corners.md).
+       in 250-300 us at tt, and the floor is 12 uV at tt and 39 to 45 uV at ss_hot with the 4.5 pF
+       output capacitors that the crossed corners need, above the plan's 20 uV and listed in
+       ``signoff/pending`` (doc/notes/hold_common_mode.md, doc/notes/crossed_corners.md).
      - The hold_cm bench (row ``hold_cm_return``) and rows ``hold_cm_step_a`` and
        ``hold_cm_step_b`` at every corner; rows ``ripple_a_samples`` and ``ripple_b_samples`` over
        the eight tt samples; ``make drift``, which prints the common mode to 1 ms.

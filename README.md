@@ -23,95 +23,100 @@ norspin is a spinning-current Hall-plate readout channel for SKY130 that reports
 
 ## Results
 
-Every figure below is from the clean-clone `.ci/run` of commit de02efd (mismatch samples with the tool's
+Every figure below is from the clean-clone `.ci/run` of commit d53cbd3 (mismatch samples with the tool's
 fixed seeds), with the plate amplifiers simulated from their C-only extraction and every other block
-from its schematic, unless the row says otherwise. Later commits change comments, documents and the
-noise bench only. Rows that are not met stand in `signoff/pending` with their reasons.
+from its schematic, unless the row says otherwise. Rows that are not met stand in `signoff/pending`
+with their reasons.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| channel gain, 0 to +1.5 mV on both plates | 576 to 624 | 599.7 | 598.7 | 603.7 | 600.6 |
-| full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 599.1 | 597.5 | 602.7 | 600.4 |
-| path gains A / B | | 299.7 / 300.0 | 299.0 / 299.6 | 301.6 / 302.2 | 300.3 / 300.4 |
-| channel gain over the mismatch samples | | 597.6 to 600.3 | 595.7, 598.4 | 599.1, 603.8 | 598.9, 600.8 |
-| residual offset, input-referred (uV) | below 40 | 0.05 | 0.14 | 0.01 | 0.002 |
-| residual offset over 8 mismatch samples (uV) | below 40 | 1.4 to 5.9 | | | |
-| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 45.7 to 63.9 | 37.3 to 53.9 | 45.7 to 62.7 | 39.6 to 59.4 |
-| closed-loop ripple without mismatch, worst 10 us window, A / B (uV) | | 2.4 / 4.4 | 15.0 / 20.0 | 8.9 / 8.9 | 8.1 / 17.2 |
-| gain mismatch without mismatch (%) | below 0.6 | 0.10 | 0.21 | 0.19 | 0.02 |
-| gain mismatch over 8 tt samples, and over the 2 samples of each other corner (%) | below 0.6 at tt | 0.06 to 0.43 | 0.12, 0.53 | 0.93, 0.51 | 0.06, 0.30 |
-| plate bias current (mA) | 0.485 to 0.515 | 0.499 | 0.498 | 0.494 | 0.499 |
-| supply current including both plates (mA) | below 3.6 | 2.09 | | | |
+| channel gain, 0 to +1.5 mV on both plates | 576 to 624 | 600.2 | 598.8 | 604.1 | 601.1 |
+| full-scale gain, +1.5 to -1.5 mV | 576 to 624 | 600.8 | 599.9 | 605.8 | 601.3 |
+| path gains A / B | | 300.4 / 299.8 | 300.0 / 298.9 | 302.8 / 301.3 | 300.6 / 300.4 |
+| channel gain over the mismatch samples | | 599.5 to 601.0 | 597.9, 599.7 | 602.7, 604.4 | 595.0, 601.7 |
+| residual offset, input-referred (uV) | below 40 | 0.05 | 0.08 | 0.06 | 0.04 |
+| residual offset over 8 mismatch samples (uV) | below 40 | 0.9 to 15.4 | | | |
+| ripple below loop-open level, 2 mismatch samples each (dB) | at least 26 | 43.1 to 49.2 | 42.8 to 45.9 | 47.0 to 48.4 | 45.6 to 54.1 |
+| ripple below loop-open level, 8 tt mismatch samples (dB) | at least 26 | 42.6 to 49.7 | | | |
+| closed-loop ripple without mismatch, worst 10 us window, A / B (uV) | | 12.0 / 12.0 | 39.4 / 45.0 | 12.5 / 12.5 | 12.4 / 12.6 |
+| hold pairs' common mode, largest step per serve in 250-300 us, A / B (uV) | below 5 | 1.92 / 1.05 | 1.36 / 0.76 | 0.32 / 0.17 | 2.73 / 1.51 |
+| hold pairs' common-mode return from 100 mV, time constant (us) | below 50 | 35.0 | 36.7 | 36.8 | 34.0 |
+| largest OTA input kick across a spin edge (mV) | below 20 | 0.74 | 0.23 | 1.70 | 0.13 |
+| largest sense-node excursion at a spin edge (mV) | | 27.9 | 27.0 | 22.8 | 35.4 |
+| gain mismatch without mismatch (%) | | 0.20 | 0.36 | 0.50 | 0.07 |
+| gain mismatch over 8 tt samples, and over the 2 samples of each other corner (%) | below 0.6 at tt | 0.003 to 0.54 | 0.38, 0.36 | 0.46, 0.24 | 0.19, 0.13 |
+| plate bias current (mA) | 0.485 to 0.515 | 0.499 | 0.498 | 0.494 | 0.498 |
+| plate bias current over 8 tt mismatch samples (mA) | 0.485 to 0.515 | 0.493 to 0.505 | | | |
+| supply current including both plates (mA) | below 3.6 | 2.19 | | | |
 | self-test, healthy channel passes / stimulus held off fails | pass / fail | pass / fail | pass / fail | pass / fail | pass / fail |
 | plate stimulus, error against 0.49, 0.67 and 0.26 mV (%) | below 10 | 2.3 | 2.1 | 1.0 | 3.2 |
-| transfer pulses per spin period, shortest (us) | 1, at least 1 | 1, 1.20 | 1, 1.18 | 1, 1.18 | 1, 1.21 |
+| transfer pulses per spin period, shortest (us) | 1, at least 1 | 1, 1.18 | 1, 1.16 | 1, 1.16 | 1, 1.20 |
 | settling after enable / after a supply ramp (us) | below 25 | 2.5 / 12.5 | 2.5 / 15 | 2.5 / 17.5 | 2.5 / 12.5 |
-| phase margin, plate amplifier differential / common mode (deg) | at least 45 | 95.0 / 56.0 | 95.7 / 58.5 | 97.3 / 62.5 | 94.8 / 54.6 |
+| phase margin, plate amplifier differential / common mode (deg) | at least 45 | 95.0 / 56.0 | 95.7 / 58.5 | 97.3 / 62.5 | 94.7 / 54.6 |
 | phase margin, summer differential / common mode (deg) | at least 45 | 79.1 / 70.8 | 81.2 / 73.8 | 82.2 / 74.4 | 76.4 / 67.1 |
-| phase margin, ripple-loop integrator, worst of six loops (deg) | at least 45 | 72.4 | 73.7 | 65.9 | 70.6 |
-| input-referred noise at 200 kHz, an estimate from .noise including the summer resistors (nV/rtHz), from the mended noise bench, see below | below 20, stretch | 5.95 | 7.16 | 4.84 | 4.86 |
-
-In the clean-clone run the noise bench's operating point at tt failed: gmin and source stepping
-failed, and ngspice's transient fallback left the baseband gain at 1e-10, so the stretch row printed
-1.6e13 nV/rtHz there. The plate amplifiers' inputs are coupled by capacitors only, so the DC solution
-alone cannot place them. The noise bench now gives each input 1 GOhm to VCM, noiseless, where INIT
-holds it before every run, and the figures above are from that bench (`signoff sim signoff/norspin.toml
-noise --corner CORNER --samples 0`, runs /work/runs/m9_noise_CORNER). At tt, ss_hot and ss_cold gmin
-stepping then finds the inputs at VCM. At ff_cold the transient fallback is still needed, and it leaves
-the inputs at 0.66 V against VCM at 0.99 V (a printout of that operating point in a scratch copy of the
-deck), so the ff_cold figure is not from the channel's operating point.
+| phase margin, ripple-loop integrator, worst of its loops (deg) | at least 45 | 73.7 | 75.1 | 67.1 | 72.1 |
+| input-referred noise at 200 kHz, an estimate from .noise including the summer resistors (nV/rtHz) | below 20, stretch | 5.95 | 7.16 | 4.84 | 4.85 |
 
 The gain mismatch row is judged over the eight tt samples, and the samples of the other corners run
-for the ripple rows. At ss_cold one of those samples reads 0.93%, which no row of the specification
-judges but which is recorded here.
+for the ripple rows. Without mismatch the path gains differ by 0.50% at ss_cold, which no row of the
+specification judges but which is recorded here. At ss_hot the closed-loop ripple without mismatch
+is 39 to 45 uV, above the 20 uV floor of the plan's ripple budget though 35.5 dB below its loop-open
+level; the floor is listed in `signoff/pending` (ripple_floor). At ff_cold the noise bench's operating
+point still comes from ngspice's transient fallback, as the sign-off tool notes, so that figure is not
+from the channel's operating point.
 
 The drawn plate amplifier passes its own configuration, signoff/plate_amp.toml: DRC in the kit's
 KLayout deck and Magic's full rules, an LVS match, and its extracted closed-loop chopped gain within
-0.15% of the schematic's at tt, ss_hot and ff_cold (`signoff run signoff/plate_amp.toml` in the clean-clone run of commit de02efd). The extraction has 62 MOSFETs against the schematic's 53, and 722 MIM
-units, of which 146 are shorted dummies. The channel simulates a copy with the units of each array
-merged into one instance (layout/merge_units.py), which gives the same figures to five digits. The
-layout and how it was drawn are in doc/notes/layout.md.
+0.15% of the schematic's at tt, ss_hot and ff_cold (`signoff run signoff/plate_amp.toml` in the same
+clean-clone run). The extraction has 62 MOSFETs against the schematic's 53, and 722 MIM units, of which
+146 are shorted dummies. The channel simulates a copy with the units of each array merged into one
+instance (layout/merge_units.py), which gives the same figures to five digits. The layout and how it
+was drawn are in doc/notes/layout.md.
 
 ![plate amplifier layout](doc/plots/plate_amp_layout.png)
 
-The changes of this run cut the cost of the cold corners and mended a margin at a crossed corner.
-Every standard nfet that was 0.15 um long is now 0.18 um long, with its width raised by 1.2: the kit's
-0.15 um nfet model made Newton fail three or four times at most logic edges at -40 C on the fast
-corner, which made each ff_cold run cost three times a tt run; it now costs 1.1 to 1.2 times
-(doc/notes/run_time.md). The ff_cold gain moved from 595.2 to 600.6 and its worst closed-loop ripple
-window from 55.6 to 17.2 uV; the old figures came from runs whose steps had been cut below a
-picosecond at most edges. The ripple loop's integrator output capacitors are 1.7 pF instead of 2 pF, so that its transfer
-loop keeps 46 degrees at the crossed sf_cold corner (doc/notes/crossed_corners.md). A bias drive stretch
-timed by a copy of a bias current met the planned 30 to 40 ns but left ripple at ff_cold through the
-shared bias rails, and was reverted (doc/notes/channel.md). Of the mismatch samples, tt sample 8 reads
-25.2 dB of ripple at amplifier B, below the 26 dB of the ripple rows, which judge two samples at each
-corner and not that one; it is recorded here. The real-number model, the sequencer's own bench and its
-OpenROAD flow, and three of the four planted faults are not built yet.
+This round made the ripple loop's hold capacitors' common mode settle, quieted the spin edge and
+tightened the plate bias. Each integrator input has a 14 pF capacitor that is refreshed from the
+autozeroed output and joins the input in every transfer, so the common mode of the hold pairs
+returns with 34 to 37 us instead of 2.1 to 2.8 ms, and the integrator amplifier was made faster so
+that its transfer settles with that capacitor in (doc/notes/hold_common_mode.md). Each sense drive
+waits for a delayed copy of the outgoing bias drive, so the kick at the amplifier inputs fell from up
+to 190 mV to below 2 mV (doc/notes/spin_edge.md). The plate bias mirror has a ten-unit reference, and
+the bias-in switches are transmission gates (doc/notes/plate_bias.md). The 1 ms records (`make drift`)
+stay below 0.34 uV in every window at tt, ss_cold and ff at 1.98 V and 80 C, with no event
+(doc/notes/ripple_loop.md; tt and ss_cold were recorded before the integrator's output capacitors
+went from 2.9 to 4.5 pF). The real-number model, the sequencer's own bench and its OpenROAD flow,
+and three of the four planted faults are not built yet.
 
 ### Run time
 
-The clean-clone `.ci/run` of commit de02efd took 2912 s (49 minutes) of wall time on 8 cores and
-21,025 s of user and 82 s of system time, about 352 CPU-minutes, against the 200 CPU-minutes and
-30 minutes on 8 cores that the plan allows (the run of commit 7c4a00a took 82 minutes and about 406
-CPU-minutes). On a 2-core machine it would not fit CI's 120 minutes. It ended in SIGNOFF OPEN for
-norspin, with every built row met and only the rows of the model, the sequencer's bench and its flow
-open, and in SIGNOFF PASS for the plate amplifier. The table gives the wall time of each run in that CI
-run, from its log files, with up to eight runs sharing the 8 cores, where a run's CPU time is close to
-its wall time. The tt channel deck of commit d3d8e7c took 475 CPU-s alone on this machine
-(doc/notes/run_time.md), so eight runs at once cost each about 1.5 times as much.
+The clean-clone `.ci/run` of commit d53cbd3 took 1204 s (20 minutes) of wall time on 8 cores and
+8097 s of user and 37 s of system time, about 136 CPU-minutes, within the 200 CPU-minutes and 30
+minutes on 8 cores that the plan allows. It ended in SIGNOFF OPEN for norspin, with every built row
+met and only the rows of the model, the sequencer's bench and its flow open, and in SIGNOFF PASS for
+the plate amplifier. The table gives the wall time of each run in that CI run, from its run folders,
+with up to eight runs sharing the 8 cores, where a run's CPU time is close to its wall time.
 
 | Bench | Runs | tt | ss_hot | ss_cold | ff_cold | All runs |
 |---|---|---|---|---|---|---|
-| channel (360 us) | 18 | 747 s | 704 s | 801 s | 917 s | 13,812 s |
-| selftest (566 us) | 4 | 1209 s | 1136 s | 1282 s | 1377 s | 5004 s |
-| startup (155 us) | 4 | 360 s | 349 s | 357 s | 394 s | 1460 s |
-| phase_driver, stimulus, stability, noise | 16 | | | | | 793 s |
+| channel (360 us) | 18 | 344 s | 351 s | 353 s | 437 s | 6079 s |
+| selftest (566 us) | 4 | 394 s | 402 s | 401 s | 508 s | 1705 s |
+| startup (155 us) | 4 | 118 s | 109 s | 114 s | 139 s | 481 s |
+| hold_cm (150 us) | 4 | 31 s | 27 s | 28 s | 32 s | 118 s |
+| spin_edge (30 us) | 4 | 23 s | 25 s | 22 s | 30 s | 99 s |
+| phase_driver, stimulus, stability, noise | 16 | | | | | 357 s |
+
+The two benches added in this round cost 217 s of the run. The whole run took about a third of the
+CPU time of the clean-clone run of commit de02efd (352 CPU-minutes); the channel runs there took 690
+to 930 s each against 303 to 437 s here. The delayed sense drives remove the kick at every spin edge,
+at which the simulator had cut its steps, but how much of the saving each change brought was not
+measured run by run.
 
 ![channel output at tt](doc/plots/channel_output.png)
 
 ![plate amplifier A output with the loop open and closed](doc/plots/ripple_a.png)
 
-Both plots are drawn by `doc/plots/channel_plots.py` from the tt channel run, mismatch sample 1, of the clean-clone run of commit de02efd.
+Both plots are drawn by `doc/plots/channel_plots.py` from the tt channel run, mismatch sample 1, of the clean-clone run of commit de02efd, before this round's changes.
 
 ## Use
 

@@ -82,3 +82,11 @@ The cold corners cost more per microsecond because Newton iterations rise at -40
 
 **Start-up with full-scale field.** Once the start-up bench held +1.5 mV on both plates, so that the loop removes a release with field, its settling figures rose from 2.5 to 5 us after EN and 12.5 to 17.5 us after the supply ramp to 40 us and 50 us at tt, ss_hot and ss_cold (clean-clone run of commit 6c3e386). Two things keep the plate amplifiers' output common mode more than 10 mV from its final value. While INIT shorts the two outputs, the common mode sits 13 to 16 mV high, and after the release it alternates between clocks by up to 30 mV, falling to about 3 mV only when the loop has removed the release ripple, about 30 us after INIT. The first was within 10 mV in the first channel, so a change in this session moved it, most likely the bias currents that the plate amplifier now receives. Both came from the plate amplifier's common-mode sense, whose weak-inversion devices added exponentially, so that the sensed level followed the differential output (plate_amp.md, Design failures). With the degenerated and mirrored control the start-up bench gives 2.5 us after EN at all four corners, and 12.5 us at tt and ff_cold, 15 us at ss_hot and 17.5 us at ss_cold after the supply ramp (`signoff sim signoff/norspin.toml startup`, commit 909a4ae, runs /work/runs/n1_startup and /work/runs/n3_startup_CORNER).
 
+
+## Operating point at EN low
+
+In the clean-clone run of commit bbe9db9 the channel run at ff_cold, mismatch sample 1, was voided: during the dynamic gmin steps of the operating point at EN low, the voltage coefficient of a summer feedback resistor (res_xhigh_po) went out of range, and ngspice reported an error although the true gmin steps then found the point and the transient completed. The same deck reduced to its operating point gave the error with the 2.9 pF and the 4.5 pF integrator capacitors alike (scratch decks /work/runs/m_opdbg).
+
+Two remedies were tried. `.options gminsteps=0`, which goes straight to source stepping, removed the error, but the tt channel then read a gain of 597.9 instead of 600.2 and a closed-loop ripple that settled near 57 uV and grew to 101 uV by 300 us, against 12 uV (run /work/runs/m_g0_tt against m_c45_ch_tt). A start of VDD/2 on the summer's feedback ends and outputs, beside the existing start on its summing nodes, also removes the error at that sample, and at tt it moves no node of the operating point by more than 26 uV (scratch decks /work/runs/m_opdbg2), so bench/channel_env.inc now has it.
+
+The source-stepping run shows that the channel's state at 250-300 us still depends on the state it starts from at EN low, which INIT does not fully reset. Which node keeps that memory (the plate amplifier's common-mode trim node, whose currents are small, is the first suspect) was not run down. It stands in signoff/pending as start_state.

@@ -187,3 +187,15 @@ The mismatch draws follow the device list, so the samples of this run are not th
 ## Output capacitors for the crossed corners
 
 At the crossed corners sf_cold and ss_cold_fast_rc the amplifier above kept only 40.9 and 43.9 degrees on its idle autozero loop, so its output capacitors are now 4.5 pF instead of 2.9 pF (crossed_corners.md). The channel at tt nominal then gives a closed-loop floor of 12.0 / 12.0 uV instead of 7.4 uV, ripple 48.6 dB, gain 600.21, gain mismatch 0.20% and common-mode steps of 1.95 and 1.09 uV per serve (run /work/runs/m_c45_ch_tt), and the hold_cm bench gives 35.0, 36.7, 36.8 and 34.0 us at tt, ss_hot, ss_cold and ff_cold (run /work/runs/m_c45_short). The eight-sample run and the 1 ms records above were made with 2.9 pF.
+
+## Channel at ff, 1.98 V, 80 C with two samples
+
+`make ff-hot` (`signoff sim signoff/norspin.toml channel --corner ff_cold --at temp=80 --samples 2`) on the circuits of commit fdbb9b6, with 2.9 pF output capacitors (run /work/runs/m_fin_ffhot):
+
+| Run | gain | gain_mismatch_pct | offset_uv | ripple_a_db / ripple_b_db | Closed-loop ripple A / B (uV) | Common-mode step A / B (uV per serve) |
+|---|---|---|---|---|---|---|
+| nominal | 593.6 | 0.12 | 0.05 | 52.2 / 52.4 | 10.9 / 10.6 | 3.77 / 2.10 |
+| sample 1 | 593.2 | 0.16 | 3.99 | 42.7 / 53.9 | 125.1 / 156.3 | 3.88 / 2.06 |
+| sample 2 | 594.7 | 0.18 | 3.27 | 53.2 / 54.8 | 175.5 / 81.0 | 3.92 / 2.06 |
+
+In the review of the previous landing, sample 2 of this corner read 19.6 dB at amplifier B and 32.5 dB at A, with 1.1 to 1.3 mV left. The same run with the Ccm of 17 pF and the old amplifier (run /work/runs/m_pre_ffhot) gave 43.5 to 48.3 dB and common-mode steps of 0.9 to 1.9 uV per serve.

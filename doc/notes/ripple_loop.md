@@ -151,3 +151,5 @@ With the held corrections moving by 0.003 uV at tt and 0.012 uV at ff, 1.98 V an
 No window at any corner exceeds 0.25 uV, against the 20 uV floor, and no record shows an event: the ff, 1.98 V, 80 C record, which read 224 and 431 uV near 1 ms at commit de02efd, now reads 0.11 and 0.13 uV. The held corrections move by less than 0.01 uV between serves. The growth figures of 0.88 to 2.38 (the stretch rows of bench/records.toml, which gate nothing, miss 1.25 at tt) are ratios of windows below 0.2 uV, at the level of the simulator's own noise. The common mode of every pair has settled by 250 us and stays within 4 uV of its level to 1 ms.
 
 A record of the same length on the ripple loop before the integrator amplifier was changed (Ccm of 17 pF, run /work/runs/m_pre_drift) gave windows below 0.73 uV and common-mode steps below 1.7 uV at the three corners.
+
+With the integrator's output capacitors at 4.5 pF and the operating-point starts of commit d53cbd3, the record at ff, 1.98 V, 80 C was run again (`signoff sim bench/records.toml drift --corner ff_hot`, run /work/runs/m_final_drift_ffhot): the worst windows of A are 0.17, 0.09 and 0.09 uV at 250, 500 and 950 us, those of B 0.09, 0.34 and 0.11 uV, the common mode stays at 1.035 to 1.040 mV, and its largest step between serves is 3.6 uV (A) and 2.0 uV (B). tt and ss_cold were not rerun with 4.5 pF.

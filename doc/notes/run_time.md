@@ -106,3 +106,7 @@ A run's CPU time grows when other runs share the machine. The tt channel deck of
 
 What remains is the work of each run: about 57 time points per microsecond and 5 Newton iterations per point over 494 MOSFETs, set by the switching at the 6.5 phase edges of each clock (sections above). The channel bench's 360 us and the self-test's 566 us are the plan's, and the sample counts are locked. The three attempts on the channel run are the settings study, the phase sources without breakpoints and the 0.18 um nfets; the rows channel_cpu, selftest_cpu and ci_time stay in signoff/pending with these figures.
 
+
+## After the quiet spin edge
+
+The clean-clone run of commit d53cbd3 took 1204 s of wall time on 8 cores and 8097 s of user plus 37 s of system time, about 136 CPU-minutes, against 352 CPU-minutes for commit de02efd. Each channel run took 303 to 437 s with eight runs sharing the cores, and each self-test 394 to 508 s. The ff_cold channel deck of that commit, run alone on an otherwise idle machine, took 291 s of user and 1.4 s of system time (`signoff sim signoff/norspin.toml channel --corner ff_cold --samples 0`, run /work/runs/m_cpu_ffc), against the 360 CPU-s of the plan. The runs did not record their Newton iterations, so how much of the saving came from the delayed sense drives, which removed the kick at every spin edge where the simulator had cut its steps, and how much from the other changes of the round was not measured.
