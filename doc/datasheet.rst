@@ -80,7 +80,7 @@ A rising TEST freezes both corrections (HOLD) at the next falling CLK edge and r
 plate's bias current to the two plate terminals of its active sense pair, on the plate side of the sense
 switches and with the sign of a Hall signal. The stimulus is 0.26 mV at -40 C, 0.49 mV at 27 C and 0.67 mV
 at 80 C across the plate. The stimulus bench measured 0.263 mV at ss_cold, 0.502 mV at tt, 0.684 mV at
-ss_hot and 0.268 mV at ff_cold (stimulus bench, clean-clone run of commit de02efd). After eight spin periods the
+ss_hot and 0.268 mV at ff_cold (stimulus bench, clean-clone run of commit d53cbd3). After eight spin periods the
 comparator is strobed against THP-THN, the polarity is reversed, and after eight more spin periods it is
 strobed against the swapped threshold. PASS is set when both strobes pass and cleared when TEST falls.
 PASS is valid about 174 us after TEST rises. A request made less than 64 clocks (160 us) after INIT ends is held until then.
