@@ -106,7 +106,13 @@ with up to eight runs sharing the 8 cores, where a run's CPU time is close to it
 | spin_edge (30 us) | 4 | 23 s | 25 s | 22 s | 30 s | 99 s |
 | phase_driver, stimulus, stability, noise | 16 | | | | | 357 s |
 
-The two benches added in this round cost 217 s of the run. The whole run took about a third of the
+The two benches added in this round cost 217 s of the run. A second clean-clone run, of commit
+d74836b, which changes documents only, gave the same figures and took 1533 s of wall time and 11,150 s
+of user plus 49 s of system time, about 187 CPU-minutes, with the channel runs at 301 to 532 s and the
+self-tests at 589 to 752 s on the same machine. The run time of identical runs therefore varied by a
+third between the two, and the budget of 200 CPU-minutes is met with little margin in the slower one.
+Run alone on the idle machine, one ff_cold channel run took 291 CPU-s (planned 360) and one ff_cold
+self-test 715 CPU-s (planned 600), so the per-run budgets stand in `signoff/pending`. The whole run took about a third of the
 CPU time of the clean-clone run of commit de02efd (352 CPU-minutes); the channel runs there took 690
 to 930 s each against 303 to 437 s here. The delayed sense drives remove the kick at every spin edge,
 at which the simulator had cut its steps, but how much of the saving each change brought was not

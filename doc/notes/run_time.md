@@ -110,3 +110,7 @@ What remains is the work of each run: about 57 time points per microsecond and 5
 ## After the quiet spin edge
 
 The clean-clone run of commit d53cbd3 took 1204 s of wall time on 8 cores and 8097 s of user plus 37 s of system time, about 136 CPU-minutes, against 352 CPU-minutes for commit de02efd. Each channel run took 303 to 437 s with eight runs sharing the cores, and each self-test 394 to 508 s. The ff_cold channel deck of that commit, run alone on an otherwise idle machine, took 291 s of user and 1.4 s of system time (`signoff sim signoff/norspin.toml channel --corner ff_cold --samples 0`, run /work/runs/m_cpu_ffc), against the 360 CPU-s of the plan. The runs did not record their Newton iterations, so how much of the saving came from the delayed sense drives, which removed the kick at every spin edge where the simulator had cut its steps, and how much from the other changes of the round was not measured.
+
+A second clean-clone run, of commit d74836b (documents only), gave the same figures but took 1533 s of wall time and 11,150 s of user plus 49 s of system time, about 187 CPU-minutes: the channel runs took 301 to 532 s and the self-tests 589 to 752 s, against 303 to 437 s and 394 to 508 s in the first. Nothing else ran on the machine during either. The same work therefore cost up to a third more CPU time from one run to the next, and the 200 CPU-minute budget holds with little margin in the slower run.
+
+The ff_cold self-test deck of commit d74836b, run alone on the idle machine afterwards, took 712 s of user and 3 s of system time (run /work/runs/m_cpu_st_ffc), above the 600 CPU-s of the plan, so selftest_cpu stays in signoff/pending. channel_cpu also stays there: its one idle run (291 CPU-s) is below 360 CPU-s, but with run times that vary by a third between identical runs the margin is not shown.
