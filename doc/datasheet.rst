@@ -46,7 +46,7 @@ Ports
      - self-test threshold, 75 mV differential about VDD/2
    * - OUTP, OUTN
      - output
-     - 600 times the Hall voltage, for a load of up to 2 pF on each
+     - 600 times the Hall voltage, averaged over whole clock periods, for a load of up to 2 pF on each
    * - PASS
      - output
      - self-test result, valid from the end of the test until TEST falls
@@ -65,7 +65,10 @@ pair has opened, once its terminals are back at their bridge levels, so the ampl
 3 mV of differential kick at the spin edges.
 
 The output is the sum of both plates' Hall voltages times 300, with full scale at +-1.5 mV of Hall voltage
-on both plates (+-0.9 V at the output).
+on both plates (+-0.9 V at the output). The output chopper's deadband shorts the plate amplifiers'
+outputs once every clock, so the output carries a 400 kHz component. The gain is that of the output
+averaged over whole clock periods, and the output must be averaged over whole clocks or filtered well
+below 400 kHz before it is read.
 
 Each plate is biased at 0.5 mA within 3% for arm resistances at 27 C up to 1.9 kOhm at the slow and
 hot corner (1.62 V, 80 C) and up to at least 4.6 kOhm, the highest value run, at the slow and cold

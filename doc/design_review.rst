@@ -248,6 +248,12 @@ built yet says so, and the item stands in ``signoff/pending``.
        arms at ss_hot (doc/notes/plate_bias.md).
      - ``make plate-hot``, outside CI, recorded in doc/notes/plate_bias.md; the datasheet's plate
        resistance range.
+   * - R31
+     - A user sampling OUTP-OUTN at one clock phase reads the deadband's 400 kHz component as
+       gain error.
+     - moderate
+     - Ports and operation give the gain for the output averaged over whole clocks.
+     - The channel bench's gain windows, whole clock periods.
    * - D1
      - INIT held only the OTA inputs. An open-loop amplifier with 1 mV of offset drives its output
        to a rail within INIT and Cf keeps that charge, which the 8 mV correction range cannot
